@@ -1,0 +1,1 @@
+"""Measurement, model support and table generators of the timber-twostep ADC."""
