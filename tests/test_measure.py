@@ -1,0 +1,293 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from timber_twostep import measure, report
+from timber_twostep.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# CODE COMBINATION
+
+def test_output_code_mid_scale():
+    assert measure.output_code(16, 64, 256) == 528
+    assert measure.input_lsb(16, 64, 256) == pytest.approx(16.25)
+
+
+def test_output_code_follows_fine_code_upwards():
+    assert measure.output_code(16, 96, 256) == 544
+    assert measure.output_code(16, 32, 256) == 512
+
+
+def test_redundant_pairs_give_one_code():
+    assert measure.output_code(11, 63, 256) == measure.output_code(10, 127, 256) == 367
+
+
+def test_gain_word_scales_fine_part():
+    # a gain word twice as large halves the fine contribution
+    assert measure.input_lsb(16, 96, 512) - 16 == pytest.approx((measure.input_lsb(16, 96, 256) - 16) / 2)
+
+
+def test_dither_is_subtracted():
+    assert measure.input_lsb(16, 64, 256, dither=2) == pytest.approx(16.25 - 0.25 * 256 / 256 * 8 / 8)
+
+
+def test_output_code_clamps():
+    assert measure.output_code(0, 0, 256) == 0
+    assert measure.output_code(31, 127, 256) == 1023
+
+
+def test_code_combination_quantisation_on_a_ramp():
+    # a slow ramp through the correction: quantisation noise (offset removed) under 0.33 LSB rms
+    # for gain words of 0.85 to 1.0 of the design's reset word 296
+    for word in (252, 270, 296):
+        errors = []
+        for vin in np.linspace(-400.3, 400.7, 4001):
+            d1 = int(np.clip(math.floor(vin / 32 + 16), 0, 31))
+            fine = (vin - 32 * (d1 - 15.5)) * word / 256
+            d2 = int(np.clip(math.floor(2 * (fine + 31.75)), 0, 127))
+            errors.append(measure.output_code(d1, d2, word) - (vin + 512 - 0.5))
+        assert np.std(errors) < 0.33
+        assert abs(np.mean(errors)) < 0.3
+
+
+@pytest.mark.parametrize("d1, d2", [(32, 10), (-1, 10), (10, 128)])
+def test_output_code_refuses_impossible_codes(d1, d2):
+    with pytest.raises(MeasureError):
+        measure.output_code(d1, d2, 256)
+
+
+def test_output_code_refuses_zero_word():
+    with pytest.raises(MeasureError):
+        measure.output_code(16, 64, 0)
+
+
+# GAIN WORD
+
+def test_gain_word_known_sums():
+    fine = [96, 32, 33, 97, 98, 34, 35, 99]
+    assert measure.gain_word(measure.CAL_LEVELS, fine) == (96 + 97 + 98 + 99) - (32 + 33 + 34 + 35)
+
+
+def test_gain_word_sign():
+    fine = [32, 96, 97, 33, 34, 98, 99, 35]
+    assert measure.gain_word(measure.CAL_LEVELS, fine) < 0
+
+
+def test_gain_word_refuses_bad_frames():
+    with pytest.raises(MeasureError):
+        measure.gain_word(measure.CAL_LEVELS[:7], [64] * 7)
+    with pytest.raises(MeasureError):
+        measure.gain_word([15] * 8, [64] * 8)
+    with pytest.raises(MeasureError):
+        measure.gain_word(measure.CAL_LEVELS, [64] * 7 + [128])
+
+
+def test_reciprocal():
+    assert measure.reciprocal(256) == 1024
+    assert measure.reciprocal(296) == 885
+    for word in (0, 127, 512, -256):
+        with pytest.raises(MeasureError):
+            measure.reciprocal(word)
+
+
+def test_ideal_code_and_centre():
+    assert measure.ideal_code(measure.centre_voltage(40)) == 40
+    assert measure.ideal_code(measure.centre_voltage(980)) == 980
+    assert measure.ideal_code(-1.0) == 0
+    assert measure.ideal_code(1.0) == 1023
+
+
+# WORST AND SPREAD
+
+def test_worst_error_both_orders():
+    assert measure.worst_error([1, 5], [0, 0]) == 5
+    assert measure.worst_error([5, 1], [0, 0]) == 5
+    assert measure.worst_error([0, 10], [4, 11]) == 4
+
+
+def test_worst_error_refuses_mismatched_lists():
+    with pytest.raises(MeasureError):
+        measure.worst_error([1, 2], [1])
+    with pytest.raises(MeasureError):
+        measure.worst_error([], [])
+
+
+def test_spread_both_orders():
+    assert measure.spread([510, 513, 511]) == 3
+    assert measure.spread([513, 510, 511]) == 3
+    with pytest.raises(MeasureError):
+        measure.spread([])
+
+
+# SINE FIT
+
+def tone(count=16, amplitude=500.0, phase=0.3, offset=512.0, ratio=7 / 16):
+    period = 200e-9
+    times = np.arange(count) * period + 37e-9
+    values = amplitude * np.cos(2 * math.pi * ratio / period * times + phase) + offset
+    return times, values, ratio / period
+
+
+def test_sine_fit_recovers_a_known_tone():
+    times, values, frequency = tone()
+    amplitude, phase, offset, residuals = measure.sine_fit(times, values, frequency)
+    assert amplitude == pytest.approx(500.0, rel=1e-9)
+    assert phase == pytest.approx(0.3, abs=1e-9)
+    assert offset == pytest.approx(512.0, abs=1e-9)
+    assert np.max(np.abs(residuals)) < 1e-6
+
+
+def test_sine_fit_sees_a_single_error():
+    times, values, frequency = tone()
+    values[5] += 3.0
+    worst = measure.worst_sine_residual(times, values, frequency)
+    assert 2.0 < worst < 3.0
+
+
+def test_sine_fit_at_a_wrong_frequency_leaves_large_residuals():
+    times, values, frequency = tone()
+    assert measure.worst_sine_residual(times, values, 2 * frequency) > 100
+
+
+def test_sine_fit_refuses_short_or_unpaired_input():
+    with pytest.raises(MeasureError):
+        measure.sine_fit([0, 1, 2], [1, 2, 3], 1.0)
+    with pytest.raises(MeasureError):
+        measure.sine_fit([0, 1, 2, 3, 4], [1, 2, 3, 4], 1.0)
+
+
+# VCD
+
+def test_parse_vcd_small_case():
+    changes = measure.parse_vcd((CASES / "small.vcd").read_text())
+    assert [v for _, v in changes["clk"]] == [0, 1, 0, 1]
+    assert [t for t, _ in changes["clk"]] == pytest.approx([0.0, 5e-9, 10e-9, 15e-9])
+    assert measure.edges(changes, "clk") == pytest.approx([5e-9, 15e-9])
+    assert measure.edges(changes, "clk", rising=False) == pytest.approx([10e-9])
+    assert measure.value_at(changes, "q", 7e-9) == 0
+    assert measure.value_at(changes, "q", 17e-9) == 1
+
+
+def test_parse_vcd_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.parse_vcd((CASES / "garbled.vcd").read_text())
+    with pytest.raises(MeasureError):
+        measure.parse_vcd("$var wire 1 ! clk $end\n$enddefinitions $end\n")
+    with pytest.raises(MeasureError):
+        measure.parse_vcd("$timescale 1 fs $end\n$var wire 1 ! clk $end\n")
+
+
+def test_value_at_refuses_missing_signal():
+    changes = measure.parse_vcd((CASES / "small.vcd").read_text())
+    with pytest.raises(MeasureError):
+        measure.value_at(changes, "data0", 1e-9)
+
+
+# WHOLE-CONVERTER REPORT
+
+def bench_vcd(codes, release=300e-9, cal_done=1.8e-6, word=296, calibrated=True):
+    """A VCD as the converter's deck writes it, with one conversion per entry of codes."""
+    names = ["rst_n", "cal_done", "sample_top", "valid", "over_range", "word_error"]
+    names += [f"data{b}" for b in range(10)] + [f"d1_{b}" for b in range(5)]
+    names += [f"d2_{b}" for b in range(7)] + [f"gain_word{b}" for b in range(10)]
+    events = {0.0: {name: 0 for name in names}}
+
+    def put(time, name, value):
+        events.setdefault(time, {})[name] = value
+
+    put(release, "rst_n", 1)
+    if calibrated:
+        put(cal_done, "cal_done", 1)
+    for bit in range(10):
+        put(cal_done, f"gain_word{bit}", (word >> bit) & 1)
+    start = cal_done + 10e-9
+    for index, (d1, d2, code) in enumerate(codes):
+        sampled = start + index * 200e-9 + 60e-9
+        put(sampled - 60e-9, "sample_top", 1)
+        put(sampled, "sample_top", 0)
+        update = sampled + 180e-9
+        put(update, "valid", 1)
+        for bit in range(10):
+            put(update, f"data{bit}", (code >> bit) & 1)
+        for bit in range(5):
+            put(update, f"d1_{bit}", (d1 >> bit) & 1)
+        for bit in range(7):
+            put(update, f"d2_{bit}", (d2 >> bit) & 1)
+    end = start + (len(codes) + 2) * 200e-9
+    put(end, "rst_n", 1)
+    symbols = {name: chr(33 + i) for i, name in enumerate(names)}
+    lines = ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {symbols[n]} {n} $end" for n in names]
+    lines += ["$enddefinitions $end"]
+    for time in sorted(events):
+        lines.append(f"#{round(time * 1e15)}")
+        lines += [f"{v}{symbols[n]}" for n, v in events[time].items()]
+    return "\n".join(lines) + "\n", [start + i * 200e-9 + 60e-9 for i in range(len(codes))]
+
+
+def test_calibrate_dc_report(tmp_path):
+    codes = [(1, 50, 40), (1, 50, 41), (11, 63, 360), (11, 63, 362), (20, 80, 660), (20, 80, 659), (30, 70, 980), (30, 70, 980)]
+    text, sampled = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    levels = [(sampled[2 * i] - 50e-9, sampled[2 * i + 1] + 50e-9, c) for i, c in enumerate((40, 360, 660, 980))]
+    (tmp_path / "stimulus.txt").write_text("".join(f"level {a} {b} {c}\n" for a, b, c in levels))
+    changes, stimulus = report.load(tmp_path)
+    figures = report.calibrate_dc(changes, stimulus)
+    assert figures["dc_error_lsb"] == 2
+    assert figures["cal_conversions"] == pytest.approx((1.8e-6 - 300e-9) / 200e-9)
+    assert figures["gain_word"] == 296
+
+
+def test_calibrate_dc_report_worst_in_both_orders(tmp_path):
+    for first, second in ((45, 657), (37, 665)):
+        codes = [(1, 50, first), (1, 50, first), (11, 63, 360), (11, 63, 360), (20, 80, second), (20, 80, second), (30, 70, 980), (30, 70, 980)]
+        text, sampled = bench_vcd(codes)
+        (tmp_path / "codes.vcd").write_text(text)
+        levels = [(sampled[2 * i] - 50e-9, sampled[2 * i + 1] + 50e-9, c) for i, c in enumerate((40, 360, 660, 980))]
+        (tmp_path / "stimulus.txt").write_text("".join(f"level {a} {b} {c}\n" for a, b, c in levels))
+        figures = report.calibrate_dc(*report.load(tmp_path))
+        assert figures["dc_error_lsb"] == 5
+
+
+def test_convert_sine_report(tmp_path):
+    _, _, frequency = tone()
+    _, sampled = bench_vcd([(16, 64, 0)] * 18)
+    codes = np.floor(400 * np.cos(2 * math.pi * frequency * np.array(sampled) + 0.2) + 512).astype(int)
+    codes[7] += 4
+    text, sampled = bench_vcd([(16, 64, int(c)) for c in codes])
+    (tmp_path / "codes.vcd").write_text(text)
+    (tmp_path / "stimulus.txt").write_text(f"tone {frequency}\ncount 16\n")
+    figures = report.convert_sine(*report.load(tmp_path))
+    assert 3.0 < figures["sine_error_lsb"] < 5.0
+
+
+def test_supply_ripple_report(tmp_path):
+    codes = [(16, 64, c) for c in (512, 513, 511, 512, 514, 512, 512, 511, 513, 512, 530)]
+    text, _ = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    (tmp_path / "stimulus.txt").write_text("count 10\n")
+    figures = report.supply_ripple(*report.load(tmp_path))
+    assert figures["spread_lsb"] == 3
+
+
+def test_report_fails_on_missing_or_garbled_files(tmp_path, capsys):
+    assert report.main(["calibrate_dc", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "codes.vcd").write_text((CASES / "garbled.vcd").read_text())
+    (tmp_path / "stimulus.txt").write_text("count 10\n")
+    assert report.main(["supply_ripple", "--folder", str(tmp_path)]) == 1
+    with pytest.raises(MeasureError):
+        report.read_stimulus("level 1 2\n")
+    with pytest.raises(MeasureError):
+        report.read_stimulus("tone fast\n")
+
+
+def test_report_fails_without_calibration(tmp_path):
+    text, _ = bench_vcd([(16, 64, 512)] * 12, calibrated=False)
+    (tmp_path / "codes.vcd").write_text(text)
+    (tmp_path / "stimulus.txt").write_text("count 10\n")
+    with pytest.raises(MeasureError):
+        report.supply_ripple(*report.load(tmp_path))

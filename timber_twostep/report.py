@@ -1,0 +1,164 @@
+"""Figures of a whole-converter bench, read from the codes and stimulus that its deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .measure import (
+    MeasureError,
+    bus_at,
+    edges,
+    parse_vcd,
+    spread,
+    value_at,
+    worst_error,
+    worst_sine_residual,
+)
+
+CLOCK_S = 10e-9
+PERIOD_S = 20 * CLOCK_S
+READ_DELAY_S = 19.5 * CLOCK_S  # data of a sample changes 18 cycles after its top plates open
+
+
+def read_stimulus(text):
+    """Stimulus lines: 'level START END CODE', 'tone HZ', 'count N'."""
+    levels, tone, count = [], None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "level" and len(fields) == 4:
+                levels.append((float(fields[1]), float(fields[2]), int(round(float(fields[3])))))
+            elif fields[0] == "tone" and len(fields) == 2:
+                tone = float(fields[1])
+            elif fields[0] == "count" and len(fields) == 2:
+                count = int(round(float(fields[1])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"stimulus line {number} unreadable: {line!r}") from None
+    return levels, tone, count
+
+
+def conversions(changes):
+    """(sample time, data, D1, D2, over_range) of every valid conversion after calibration."""
+    releases = edges(changes, "rst_n", rising=True)
+    if not releases:
+        raise MeasureError("reset is never released")
+    done = [t for t in edges(changes, "cal_done", rising=True) if t > releases[0]]
+    if not done:
+        raise MeasureError("cal_done never rises after reset release")
+    out = []
+    for sampled in edges(changes, "sample_top", rising=False):
+        if sampled <= done[0]:
+            continue
+        read = sampled + READ_DELAY_S
+        if read > changes["__end__"]:
+            break
+        if value_at(changes, "valid", read) != 1:
+            continue
+        out.append((
+            sampled,
+            bus_at(changes, "data", 10, read),
+            bus_at(changes, "d1_", 5, read),
+            bus_at(changes, "d2_", 7, read),
+            value_at(changes, "over_range", read),
+        ))
+    return releases[0], done[0], out
+
+
+def load(folder):
+    folder = Path(folder)
+    vcd = folder / "codes.vcd"
+    if not vcd.exists():
+        raise MeasureError(f"{vcd} is missing")
+    changes = parse_vcd(vcd.read_text())
+    last = max((t for series in changes.values() for t, _ in series), default=0.0)
+    changes["__end__"] = last
+    stimulus = folder / "stimulus.txt"
+    if not stimulus.exists():
+        raise MeasureError(f"{stimulus} is missing")
+    return changes, read_stimulus(stimulus.read_text())
+
+
+def print_conversions(samples):
+    for sampled, code, d1, d2, over in samples:
+        print(f"conversion at {sampled * 1e9:8.1f} ns: D1 {d1:2d} D2 {d2:3d} code {code:4d}{' over range' if over else ''}")
+
+
+def calibrate_dc(changes, stimulus):
+    levels, _, _ = stimulus
+    if len(levels) != 4:
+        raise MeasureError(f"calibrate_dc needs four DC levels, the stimulus has {len(levels)}")
+    release, done, samples = conversions(changes)
+    print_conversions(samples)
+    measured, expected = [], []
+    for start, end, code in levels:
+        inside = [s for s in samples if start + CLOCK_S <= s[0] < end]
+        if not inside:
+            raise MeasureError(f"no conversion sampled the level {code} between {start:.4g} and {end:.4g} s")
+        measured.append(inside[-1][1])
+        expected.append(code)
+    word = bus_at(changes, "gain_word", 10, done + CLOCK_S)
+    return {
+        "cal_conversions": (done - release) / PERIOD_S,
+        "dc_error_lsb": worst_error(measured, expected),
+        "gain_word": word,
+        "word_error": value_at(changes, "word_error", done + CLOCK_S),
+    }
+
+
+def convert_sine(changes, stimulus):
+    _, tone, count = stimulus
+    if tone is None or count is None:
+        raise MeasureError("convert_sine needs a tone and a count in its stimulus")
+    _, done, samples = conversions(changes)
+    print_conversions(samples)
+    if len(samples) < count:
+        raise MeasureError(f"{len(samples)} conversions after calibration, {count} needed")
+    taken = samples[:count]
+    return {
+        "sine_error_lsb": worst_sine_residual([s[0] for s in taken], [s[1] for s in taken], tone),
+        "gain_word": bus_at(changes, "gain_word", 10, done + CLOCK_S),
+    }
+
+
+def supply_ripple(changes, stimulus):
+    _, _, count = stimulus
+    if count is None:
+        raise MeasureError("supply_ripple needs a count in its stimulus")
+    _, done, samples = conversions(changes)
+    print_conversions(samples)
+    if len(samples) < count:
+        raise MeasureError(f"{len(samples)} conversions after the preload, {count} needed")
+    taken = samples[:count]
+    return {
+        "spread_lsb": spread(s[1] for s in taken),
+        "mean_code": sum(s[1] for s in taken) / count,
+        "gain_word": bus_at(changes, "gain_word", 10, done + CLOCK_S),
+    }
+
+
+BENCHES = {"calibrate_dc": calibrate_dc, "convert_sine": convert_sine, "supply_ripple": supply_ripple}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        changes, stimulus = load(args.folder)
+        figures = BENCHES[args.bench](changes, stimulus)
+    except MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
