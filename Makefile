@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/timber_twostep.toml
+CORNER ?= tt
+
+.PHONY: all check test test-python signoff converter gmid ripple-words clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+check: all test signoff
+
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# whole converter on transistors at one corner, codes and figures
+converter: all
+	$(SIGNOFF) sim $(CONFIG) calibrate_dc --corner $(CORNER)
+
+gmid:
+	$(PYTHON) -m timber_twostep.gmid --out data/gmid
+
+# preloaded gain words of supply_ripple, from calibrate_dc at every corner
+ripple-words: all
+	$(PYTHON) -m timber_twostep.ripple_words --config $(CONFIG) --out benches/ripple_words.inc
+
+clean:
+	rm -rf build spec
