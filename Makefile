@@ -16,8 +16,10 @@ test: test-python test-rtl
 test-python:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 
 # whole converter on transistors at one corner, codes and figures
 converter: all
