@@ -43,7 +43,7 @@ def read_stimulus(text):
 
 
 def conversions(changes):
-    """(sample time, data, D1, D2, over_range) of every valid conversion after calibration."""
+    """(sample time, data, D1, D2, over_range) of every conversion whose data is valid."""
     releases = edges(changes, "rst_n", rising=True)
     if not releases:
         raise MeasureError("reset is never released")
@@ -52,8 +52,6 @@ def conversions(changes):
         raise MeasureError("cal_done never rises after reset release")
     out = []
     for sampled in edges(changes, "sample_top", rising=False):
-        if sampled <= done[0]:
-            continue
         read = sampled + READ_DELAY_S
         if read > changes["__end__"]:
             break
