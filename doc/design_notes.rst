@@ -36,3 +36,31 @@ Comparator enable
 
 Design failures
 ---------------
+
+Output bits above 31 mirrored the low ones
+   The d_cosim shim tests output bits with an ``int`` mask, so on a 61-bit port
+   bit 32 came back as a copy of bit 0. The wrapper splits the outputs into two
+   ports of at most 32 bits, which Verilator keeps in declaration order.
+
+Library named ``.so``
+   ``vlnggen`` names its library after the first argument that ends in ``.v``,
+   and a ``.sv`` top gave a file called ``.so``. The build passes the wrapper
+   through a ``.v`` link.
+
+A 12-bit reciprocal was not exact
+   ``floor(2^18 / W)`` with a 13-bit shift gave a code one off for about 1 % of
+   the pairs of ``D2`` and ``W``. The controller stores ``floor(2^23 / W)`` and
+   adds a bias of 256 before an 18-bit shift, which matches the exact formula
+   for every ``D2`` and every ``W`` from 128 to 511. The divider takes two
+   quotient bits a cycle, and ``cal_done`` rises 138 cycles after reset release.
+
+Icarus quirks in the controller testbench
+   ``$isunknown`` on a concatenation returned 1 with every bit known, so the
+   outputs are packed into one variable first. Releasing reset on the falling
+   edge where the monitor samples was a race, so it is released 1 ns later.
+
+Bridge delays of 1 ns
+   XSPICE bridges and gates default to 1 ns delays and edges, which would eat a
+   fifth of each 5 ns half cycle. The input bridges have 10 ps delays and the
+   output bridges 100 ps edges, the controller model adds 200 ps, and a control
+   line crosses half supply about 280 ps after the clock.
