@@ -64,3 +64,41 @@ Bridge delays of 1 ns
    fifth of each 5 ns half cycle. The input bridges have 10 ps delays and the
    output bridges 100 ps edges, the controller model adds 200 ps, and a control
    line crosses half supply about 280 ps after the clock.
+
+Comparator hysteresis of 2.8 mV
+   The SR latch's NAND gates sat directly on the StrongARM outputs and loaded
+   them unequally, depending on the state they held. Equal buffer inverters now
+   isolate both outputs and the latch is made of NOR gates. The systematic offset
+   is below 0.1 mV.
+
+Wide single-finger TGs lost mid-rail conductance
+   A 168 um single-finger PMOS measured about 5 kohm at 0.8 V instead of about
+   40 ohm in the kit models, and the input TG's Ron spread was 3.8 kohm. Fingers
+   are now at most 4 um (NMOS) and 12 um (PMOS).
+
+TG Ron spread of 119 ohm at ss_cold
+   The TGs were made 1.35 times wider, to 4.75 um at L 0.4 um (NMOS) and
+   14.25 um at L 0.2 um (PMOS) a unit. ``tg_tracking`` gives 96.7 ohm at
+   ss_cold (schematic, ``signoff sim`` at each corner).
+
+Comparator offset sigma of 1.93 mV
+   A 6 um tail, a 3 um by 0.3 um latch and a 24 um2 input pair gave 1.93 mV. A
+   2 um tail raises the pair's gm/ID, so the latch's offset counts for less, and
+   with a 4 um by 0.4 um latch and a 30 um2 pair the sigma is 1.30 mV over 20
+   seeds at tt (schematic, ``comparator_offset``).
+
+Charge injection of the fine track switches
+   Track switches of 18 um and 54 um released a step of 7.5 % of a 0.4 V residue.
+   At 6 um and 18 um the step is a near-linear gain error of 2.6 to 5.2 % over
+   the corners, which the gain word calibrates, and its non-linear part is about
+   0.5 mV at the output over plus or minus 0.6 V.
+
+CPU cost of the coarse DAC drivers
+   Gating every bit switch with its own NAND and NOR gates took 190 MOS and 48 s
+   of CPU per 130 ns. Each side's bit switches now run between local reference
+   rails that four rail switches release, with 107 MOS and half the time.
+
+Offset and speed benches on floating gates
+   The first offset bench let its fixture sample the ramp's starting value, and
+   the first speed bench left the gates floating so that they drifted by 0.3 mV
+   at ss_cold. Both now drive the gates through 50 ohm into 1.28 pF of cap_cmim.
