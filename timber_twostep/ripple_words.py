@@ -7,18 +7,26 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-FIGURE = re.compile(r"\bgain_word=(\d+(?:\.\d+)?)\b")
+LINE = re.compile(r"^calibrate_dc (\w+): (.*)$", re.M)
+FIGURE = re.compile(r"\bgain_word=(\d+(?:\.\d+)?)(?:,|$)")
 
 
-def corner_word(config, corner):
+def corner_words(config, corners):
+    """Gain word of every corner, from one signoff sim of calibrate_dc."""
     result = subprocess.run(
-        ["signoff", "sim", config, "calibrate_dc", "--corner", corner],
+        ["signoff", "sim", config, "calibrate_dc", "--corner", ",".join(corners), "-j", str(len(corners))],
         capture_output=True, text=True,
     )
-    words = FIGURE.findall(result.stdout)
-    if result.returncode != 0 or len(words) != 1:
-        raise RuntimeError(f"calibrate_dc at {corner} gave no single gain word:\n{result.stdout}{result.stderr}")
-    return int(float(words[0]))
+    print(result.stdout, end="")
+    words = {}
+    for corner, figures in LINE.findall(result.stdout):
+        found = FIGURE.findall(figures)
+        if len(found) == 1:
+            words[corner] = int(float(found[0]))
+    missing = [corner for corner in corners if corner not in words]
+    if result.returncode != 0 or missing:
+        raise RuntimeError(f"calibrate_dc gave no gain word at {', '.join(missing) or 'some corner'}:\n{result.stderr}")
+    return words
 
 
 def include_text(words):
@@ -36,7 +44,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/timber_twostep.toml")
     parser.add_argument("--out", default="benches/ripple_words.inc")
     args = parser.parse_args(argv)
-    words = {corner: corner_word(args.config, corner) for corner in CORNERS}
+    words = corner_words(args.config, CORNERS)
     Path(args.out).write_text(include_text(words))
     print(include_text(words), end="")
     return 0

@@ -1,0 +1,44 @@
+.subckt cmfb outp outn cmctl vocm cmbias refresh vdd vss
+
+* SENSE CAPACITORS
+* 60 fF per side against about 0.3 pF of sink gates on cmctl
+xcsp cmctl outp cap_cmim w=6.32u l=6.32u
+xcsn cmctl outn cap_cmim w=6.32u l=6.32u
+
+* REFRESH CAPACITORS
+* Half the sense value, so an error left after power-up shrinks by about a third every conversion
+xcrp rbp rap cap_cmim w=4.47u l=4.47u
+xcrn rbn ran cap_cmim w=4.47u l=4.47u
+
+* OUTPUT SIDE SWITCHES
+* transmission gates for outputs anywhere in 0.23 to 0.83 V
+xs1 rap refresh_b outp vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 rap refresh_t outp vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs3 ran refresh_b outn vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 ran refresh_t outn vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cmctl sits near 0.3 to 0.45 V, so an nmos alone is on; minimum size for little charge on cmctl
+xs5 rbp refresh_b cmctl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs6 rbn refresh_b cmctl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* REFRESH SIDE SWITCHES
+* vocm at 0.53 V is mid-rail at 1.08 V: transmission gates at L 0.3u for the lower threshold
+xs7 rap refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs8 rap refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs9 ran refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs10 ran refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs11 rbp refresh_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12 rbn refresh_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DRIVERS
+xd1 refresh_b refresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2 refresh_b refresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd3 refresh_t refresh_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd4 refresh_t refresh_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+xwrap rap vss cparasitic c=2f
+xwran ran vss cparasitic c=2f
+xwrbp rbp vss cparasitic c=2f
+xwrbn rbn vss cparasitic c=2f
+xwvocm vocm vss cparasitic c=5f
+.ends
