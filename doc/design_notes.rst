@@ -102,3 +102,47 @@ Offset and speed benches on floating gates
    The first offset bench let its fixture sample the ramp's starting value, and
    the first speed bench left the gates floating so that they drifted by 0.3 mV
    at ss_cold. Both now drive the gates through 50 ohm into 1.28 pF of cap_cmim.
+
+Common-mode control floating at the operating point
+   The first amplifier step started with the outputs at 1.145 V, because
+   ``cmctl`` holds only charge and had leaked to 0.16 V in the operating point.
+   The amplifier benches hold ``cmctl`` at the CMFB's steady level for the
+   operating point and release it once time advances (an ``.ic`` did not hold
+   it exactly).
+
+No operating point at ss_cold
+   Every node came out as NaN at ss_cold, because the fine top plates and the
+   coarse DAC's local reference rails hold only charge and leak too little. Each
+   amplifier bench sets ``rshunt=1e12``.
+
+Open-loop gain of 43 dB
+   The cascode device below the output sat nearly in triode at L 0.3 um with
+   0.127 V across it. At L 0.5 um and wider, with a starved cascode bias diode
+   that leaves 0.15 to 0.18 V across it, the gain reached only about 47 dB, so
+   the loop gain is about 20 dB and the closed-loop gain is 13.4 to 14.5 in
+   place of 16. The gain word calibrates that error, but the gain droops by
+   5.35 % at plus or minus 0.6 V at ss_hot (``amp_range``, schematic), against
+   the 2 % of DR3. Gain-boosted cascodes or a second stage are the next fix,
+   and ``amp_gain_droop`` stays in ``signoff/pending`` until then.
+
+Output common mode 25 to 35 mV low
+   The replica that makes ``cmbias`` carried too much current. Its NMOS widths
+   are now a tenth of the output branch, which brings the common mode within
+   16 mV at the operating point. After a cold start it still converges to 17 to
+   58 mV off ``vocm`` (``cmfb_stability``, conversion 8), which we attribute to
+   switch charge on ``cmctl`` without having isolated it.
+
+Loop bandwidth of 20 MHz at ss_hot
+   The real load is about 1.2 pF (fine DAC, CMFB capacitors, ``Cf`` and
+   junctions) rather than 0.85 pF, and the input pair's gate capacitance brings
+   the feedback factor to about 1/23. The loop bandwidth is 19.9 MHz at ss_hot
+   against the 30 MHz of DR10, yet the phase margin is 97 to 100 degrees and a
+   0.6 V step settles to 0.5 % in 24 to 28 ns at every corner (``amp_step``).
+
+Summing-node attenuation of 0.65
+   The comparator's coarse pair (30 um2, 60 fF in reset rising to 350 fF late
+   in an evaluation) and the amplifier's input pair load the summing nodes, so
+   a coarse trial step reaches the comparator with about 0.65 of its value
+   against the 0.84 of the plan (measured in a whole-converter run at tt). The
+   comparator's offset therefore counts 1.54 times at the converter input, and
+   the coarse error budget has less margin than planned.

@@ -18,14 +18,22 @@ def corner_words(config, corners):
         capture_output=True, text=True,
     )
     print(result.stdout, end="")
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff sim of calibrate_dc failed:\n{result.stderr}")
+    return parse_words(result.stdout, corners)
+
+
+def parse_words(text, corners):
+    """Gain words from the lines 'calibrate_dc CORNER: name=value, ...' of signoff sim."""
     words = {}
-    for corner, figures in LINE.findall(result.stdout):
+    for corner, figures in LINE.findall(text):
         found = FIGURE.findall(figures)
-        if len(found) == 1:
-            words[corner] = int(float(found[0]))
+        if len(found) != 1:
+            raise ValueError(f"no single gain word at {corner}: {figures!r}")
+        words[corner] = int(float(found[0]))
     missing = [corner for corner in corners if corner not in words]
-    if result.returncode != 0 or missing:
-        raise RuntimeError(f"calibrate_dc gave no gain word at {', '.join(missing) or 'some corner'}:\n{result.stderr}")
+    if missing:
+        raise ValueError(f"no gain word at {', '.join(missing)}")
     return words
 
 
