@@ -34,6 +34,25 @@ Comparator enable
    gates its own clock, so it fires only in the 12 decision cycles of a
    conversion.
 
+A corrected coarse decision
+---------------------------
+
+The redundancy works in the first converter. In ``calibrate_dc`` at tt
+(schematic, ``signoff sim``), the input at the centre of code 360 (-236.7 mV)
+was sampled after calibration with ``W = 279``. The coarse SAR returned
+``D1 = 10`` where the coarse thresholds give 11, so the residue was +24.5 LSB
+instead of -7.5 LSB. The fine stage caught it near the top of its range with
+``D2 = 113``, and the controller produced
+
+.. code-block:: none
+
+   32 x 10 + 16 + floor(32 (4 x 113 - 254) / 279) = 336 + 22 = 358
+
+against the ideal 360. ``D1`` alone would have been 24 LSB off. At ss_cold the
+same input gave ``D1 = 11``, ``D2 = 48`` and code 360. The 2 LSB left at tt (3
+at ss_hot) come from the amplifier's gain droop near plus or minus 0.6 V, where
+the large residue lands, and they keep ``dc_accuracy`` in ``signoff/pending``.
+
 Design failures
 ---------------
 
@@ -146,3 +165,21 @@ Summing-node attenuation of 0.65
    against the 0.84 of the plan (measured in a whole-converter run at tt). The
    comparator's offset therefore counts 1.54 times at the converter input, and
    the coarse error budget has less margin than planned.
+
+Whole-converter runs 4.5 times over their CPU budget
+   With 330 PSP transistors, control edges of 100 ps every 5 ns and
+   ``reltol=1e-4``, ngspice takes about 1.8 CPU minutes for each 200 ns
+   conversion period on one thread (``calibrate_dc``, 2.45 us, about 22 minutes
+   at each corner, ``convert_sine``, 4.85 us, 42.5 minutes at tt), against the
+   plan's 0.4. The benches were shortened to one conversion a DC level and a
+   time step limit of 0.5 ns (12 % faster than 50 ps). KLU gave another 6 % and
+   is not used. Fewer driver devices in the DACs are the next step.
+
+Coarse SAR one code low after calibration
+   After calibration, inputs 8.5 LSB above a coarse threshold convert with
+   ``D1`` one low at tt, ss_hot and ff_hot, a coarse error of more than 13 mV at
+   the input. With the gain word preloaded and no calibration frames, the same
+   input at tt gives the right ``D1`` and the comparator sees -8.5 mV on its
+   gates for the last coarse bit. The cause is not yet isolated. The floating
+   local reference rails of the coarse DAC and the common mode that the
+   calibration frames leave on the summing nodes are the first suspects.

@@ -20,7 +20,8 @@ whether it exists in the project now.
        quantisation instead of 0.29.
      - serious
      - Seventh fine decision on a half unit, grid 0.49 LSB.
-     - ``tests/test_measure.py`` ramp through the correction (exists);
+     - ``tests/test_measure.py`` ramp through the correction (exists; the
+       bound is missed below a word of 252, listed in ``signoff/pending``);
        controller ramp check in ``tests/rtl/tb_adc_controller.sv`` (exists);
        ``model_sndr`` at every corner (pending, no model yet).
    * - DR2
@@ -36,8 +37,8 @@ whether it exists in the project now.
      - serious
      - ``vocm`` 0.53 V, Vdsat at most 0.115 V, gain at 0.6 V within 2 % of the
        gain at 0.4 V with the supply 15 mV low.
-     - ``amp_range`` bench, row ``amp_gain_droop`` (exists); the model's gain
-       curve (pending).
+     - ``amp_range`` bench, row ``amp_gain_droop`` (exists, missed at ss_hot
+       with 5.35 %, pending); the model's gain curve (pending).
    * - DR4
      - 40 dB of PSRR at 10 MHz leaves 190 uV of ripple at the input, and
        harmonics at 37 MHz add up to about 400 uV.
@@ -85,7 +86,9 @@ whether it exists in the project now.
      - A 60 degree loop with 27 MHz of bandwidth settles in 43 ns.
      - minor
      - At least 70 degrees and 30 MHz at ss_hot.
-     - ``amp_stability`` and ``amp_step`` at every corner (exist).
+     - ``amp_stability`` and ``amp_step`` at every corner (exist; 97 to 100
+       degrees and 24 to 28 ns, but 19.9 MHz of loop bandwidth at ss_hot,
+       pending).
    * - DR11
      - With calibration disabled the converter used W = 128 (quarter steps)
        while the real word is near 150.

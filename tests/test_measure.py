@@ -40,18 +40,24 @@ def test_output_code_clamps():
     assert measure.output_code(31, 127, 256) == 1023
 
 
-def test_code_combination_quantisation_on_a_ramp():
+# DR1 bound missed at the plan's low end of 0.85 x 256, listed in signoff/pending
+RAMP_MISSES = {218: "0.337 LSB rms", 235: "0.331 LSB rms", 250: "0.333 LSB rms"}
+
+
+@pytest.mark.parametrize("word", [
+    pytest.param(word, marks=pytest.mark.xfail(strict=True, reason=RAMP_MISSES[word])) if word in RAMP_MISSES else word
+    for word in (218, 235, 250, 256, 267, 270, 279, 280, 296)
+])
+def test_code_combination_quantisation_on_a_ramp(word):
     # a slow ramp through the correction: quantisation noise (offset removed) under 0.33 LSB rms
-    # for gain words of 0.85 to 1.0 of the design's reset word 296
-    for word in (252, 270, 296):
-        errors = []
-        for vin in np.linspace(-400.3, 400.7, 4001):
-            d1 = int(np.clip(math.floor(vin / 32 + 16), 0, 31))
-            fine = (vin - 32 * (d1 - 15.5)) * word / 256
-            d2 = int(np.clip(math.floor(2 * (fine + 31.75)), 0, 127))
-            errors.append(measure.output_code(d1, d2, word) - (vin + 512 - 0.5))
-        assert np.std(errors) < 0.33
-        assert abs(np.mean(errors)) < 0.3
+    errors = []
+    for vin in np.linspace(-400.3, 400.7, 4001):
+        d1 = int(np.clip(math.floor(vin / 32 + 16), 0, 31))
+        fine = (vin - 32 * (d1 - 15.5)) * word / 256
+        d2 = int(np.clip(math.floor(2 * (fine + 31.75)), 0, 127))
+        errors.append(measure.output_code(d1, d2, word) - (vin + 512 - 0.5))
+    assert abs(np.mean(errors)) < 0.3
+    assert np.std(errors) < 0.33
 
 
 @pytest.mark.parametrize("d1, d2", [(32, 10), (-1, 10), (10, 128)])
