@@ -11,7 +11,7 @@ include rtl/rtl.mk
 
 check: all test signoff
 
-test: test-python test-rtl
+test: test-python test-rtl cosim-smoke
 
 test-python:
 	$(PYTHON) -m pytest -q tests

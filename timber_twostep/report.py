@@ -108,18 +108,23 @@ def calibrate_dc(changes, stimulus):
     }
 
 
+def first_conversions(changes, count):
+    """The first count conversions with valid data, printed, and the gain word in use."""
+    _, done, samples = conversions(changes)
+    print_conversions(samples)
+    if len(samples) < count:
+        raise MeasureError(f"{len(samples)} conversions with valid data, {count} needed")
+    return samples[:count], bus_at(changes, "gain_word", 10, done + CLOCK_S)
+
+
 def convert_sine(changes, stimulus):
     _, tone, count = stimulus
     if tone is None or count is None:
         raise MeasureError("convert_sine needs a tone and a count in its stimulus")
-    _, done, samples = conversions(changes)
-    print_conversions(samples)
-    if len(samples) < count:
-        raise MeasureError(f"{len(samples)} conversions after calibration, {count} needed")
-    taken = samples[:count]
+    taken, word = first_conversions(changes, count)
     return {
         "sine_error_lsb": worst_sine_residual([s[0] for s in taken], [s[1] for s in taken], tone),
-        "gain_word": bus_at(changes, "gain_word", 10, done + CLOCK_S),
+        "gain_word": word,
     }
 
 
@@ -127,15 +132,11 @@ def supply_ripple(changes, stimulus):
     _, _, count = stimulus
     if count is None:
         raise MeasureError("supply_ripple needs a count in its stimulus")
-    _, done, samples = conversions(changes)
-    print_conversions(samples)
-    if len(samples) < count:
-        raise MeasureError(f"{len(samples)} conversions after the preload, {count} needed")
-    taken = samples[:count]
+    taken, word = first_conversions(changes, count)
     return {
         "spread_lsb": spread(s[1] for s in taken),
         "mean_code": sum(s[1] for s in taken) / count,
-        "gain_word": bus_at(changes, "gain_word", 10, done + CLOCK_S),
+        "gain_word": word,
     }
 
 
