@@ -280,6 +280,19 @@ def test_supply_ripple_report(tmp_path):
     assert figures["spread_lsb"] == 3
 
 
+def test_supply_ripple_report_skips_start_up(tmp_path):
+    codes = [(16, 64, c) for c in (519, 515, 512, 513, 512, 511, 512, 512, 513)]
+    text, _ = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    (tmp_path / "stimulus.txt").write_text("count 6\nskip 2\n")
+    assert report.supply_ripple(*report.load(tmp_path))["spread_lsb"] == 2
+    (tmp_path / "stimulus.txt").write_text("count 6\nskip 0\n")
+    assert report.supply_ripple(*report.load(tmp_path))["spread_lsb"] == 8
+    (tmp_path / "stimulus.txt").write_text("count 6\nskip 4\n")
+    with pytest.raises(MeasureError):
+        report.supply_ripple(*report.load(tmp_path))
+
+
 def test_report_fails_on_missing_or_garbled_files(tmp_path, capsys):
     assert report.main(["calibrate_dc", "--folder", str(tmp_path)]) == 1
     (tmp_path / "codes.vcd").write_text((CASES / "garbled.vcd").read_text())
@@ -289,6 +302,8 @@ def test_report_fails_on_missing_or_garbled_files(tmp_path, capsys):
         report.read_stimulus("level 1 2\n")
     with pytest.raises(MeasureError):
         report.read_stimulus("tone fast\n")
+    with pytest.raises(MeasureError):
+        report.read_stimulus("skip\n")
 
 
 def test_report_fails_without_calibration(tmp_path):

@@ -22,8 +22,8 @@ READ_DELAY_S = 19.5 * CLOCK_S  # data of a sample changes 18 cycles after its to
 
 
 def read_stimulus(text):
-    """Stimulus lines: 'level START END CODE', 'tone HZ', 'count N'."""
-    levels, tone, count = [], None, None
+    """Stimulus lines: 'level START END CODE', 'tone HZ', 'count N', 'skip N'."""
+    levels, tone, count, skip = [], None, None, 0
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -35,11 +35,13 @@ def read_stimulus(text):
                 tone = float(fields[1])
             elif fields[0] == "count" and len(fields) == 2:
                 count = int(round(float(fields[1])))
+            elif fields[0] == "skip" and len(fields) == 2:
+                skip = int(round(float(fields[1])))
             else:
                 raise ValueError
         except ValueError:
             raise MeasureError(f"stimulus line {number} unreadable: {line!r}") from None
-    return levels, tone, count
+    return levels, tone, count, skip
 
 
 def conversions(changes):
@@ -87,7 +89,7 @@ def print_conversions(samples):
 
 
 def calibrate_dc(changes, stimulus):
-    levels, _, _ = stimulus
+    levels, _, _, _ = stimulus
     if len(levels) != 4:
         raise MeasureError(f"calibrate_dc needs four DC levels, the stimulus has {len(levels)}")
     release, done, samples = conversions(changes)
@@ -108,17 +110,17 @@ def calibrate_dc(changes, stimulus):
     }
 
 
-def first_conversions(changes, count):
-    """The first count conversions with valid data, printed, and the gain word in use."""
+def first_conversions(changes, count, skip=0):
+    """count conversions with valid data after the first skip, printed, and the gain word in use."""
     _, done, samples = conversions(changes)
     print_conversions(samples)
-    if len(samples) < count:
-        raise MeasureError(f"{len(samples)} conversions with valid data, {count} needed")
-    return samples[:count], bus_at(changes, "gain_word", 10, done + CLOCK_S)
+    if len(samples) < skip + count:
+        raise MeasureError(f"{len(samples)} conversions with valid data, {skip} + {count} needed")
+    return samples[skip:skip + count], bus_at(changes, "gain_word", 10, done + CLOCK_S)
 
 
 def convert_sine(changes, stimulus):
-    _, tone, count = stimulus
+    _, tone, count, _ = stimulus
     if tone is None or count is None:
         raise MeasureError("convert_sine needs a tone and a count in its stimulus")
     taken, word = first_conversions(changes, count)
@@ -129,10 +131,10 @@ def convert_sine(changes, stimulus):
 
 
 def supply_ripple(changes, stimulus):
-    _, _, count = stimulus
+    _, _, count, skip = stimulus
     if count is None:
         raise MeasureError("supply_ripple needs a count in its stimulus")
-    taken, word = first_conversions(changes, count)
+    taken, word = first_conversions(changes, count, skip)
     return {
         "spread_lsb": spread(s[1] for s in taken),
         "mean_code": sum(s[1] for s in taken) / count,
