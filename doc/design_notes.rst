@@ -183,3 +183,15 @@ Coarse SAR one code low after calibration
    gates for the last coarse bit. The cause is not yet isolated. The floating
    local reference rails of the coarse DAC and the common mode that the
    calibration frames leave on the summing nodes are the first suspects.
+
+Valid data before the CMFB has converged
+   With the gain word preloaded, conversions start ten cycles after reset
+   release, while the CMFB is still converging from its cold start (136 to
+   189 mV of common-mode error in the first conversion, ``cmfb_stability``). In
+   a ``supply_ripple`` run that took the first ten conversions, the codes at
+   ss_cold and ss_hot drifted from 519 to 513, a spread of 6 LSB, and settled
+   after about six conversions. With calibration the eight frames cover that
+   time. ``supply_ripple`` now takes its ten conversions after eight warm-up
+   conversions. The controller should also hold ``valid`` low for those eight
+   conversions after a preload, and that change is listed in
+   ``signoff/pending``.
