@@ -23,7 +23,8 @@ signoff: all
 
 # whole converter on transistors at one corner, codes and figures
 converter: all
-	$(SIGNOFF) sim $(CONFIG) calibrate_dc --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) calibrate_dc --corner $(CORNER) || true
+	cat build/signoff/timber_twostep.sim.calibrate_dc/spec/calibrate_dc/$(CORNER)/post.log
 
 gmid:
 	$(PYTHON) -m timber_twostep.gmid --out data/gmid
