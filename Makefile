@@ -23,8 +23,8 @@ signoff: all
 
 # whole converter on transistors at one corner, codes and figures
 converter: all
-	$(SIGNOFF) sim $(CONFIG) calibrate_dc --corner $(CORNER) || true
-	cat build/signoff/timber_twostep.sim.calibrate_dc/spec/calibrate_dc/$(CORNER)/post.log
+	@status=0; $(SIGNOFF) sim $(CONFIG) calibrate_dc --corner $(CORNER) || status=$$?; \
+	cat build/signoff/timber_twostep.sim.calibrate_dc/spec/calibrate_dc/$(CORNER)/post.log && exit $$status
 
 gmid:
 	$(PYTHON) -m timber_twostep.gmid --out data/gmid
