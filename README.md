@@ -31,8 +31,11 @@ differential full scale is 1.6 V peak-to-peak.
 
 Every figure below comes from the schematic (hand-written netlists with
 junction areas and estimated wire loads, kit models at each corner), from the
-`signoff sim` runs listed under the table. Nothing is drawn or extracted yet,
-and the model does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold
+runs listed under the table. R4, the whole `signoff run` of CI, gave the same
+worst-case figure for every row as R1 to R3, and the same tt conversions of
+`calibrate_dc` to the code. Its verdict was `SIGNOFF OPEN`: everything that
+failed is in `signoff/pending`. Nothing is drawn or extracted yet, and the model
+does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | State |
@@ -41,7 +44,7 @@ and the model does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold
 | dc_accuracy | at most 2 LSB | 2 | 0 | 3 | 2 | R2 | missed at ss_hot, pending |
 | analog_power | at most 2.1 mW at tt | 1.34 | 1.01 | 1.11 | 1.68 | R2 | met |
 | convert_typical | at most 2 LSB at tt | 1.12 | | | | R1 | met |
-| ripple_spread | at most 2 LSB | RIPPLE_TT | RIPPLE_SC | RIPPLE_SH | RIPPLE_FH | R4 | RIPPLE_STATE |
+| ripple_spread | at most 2 LSB | 0 | 0 | 1 | 0 | R4 | met |
 | amp_phase_margin | at least 60 deg | 97.1 | 100.3 | 99.9 | 98.4 | R3 | met on the schematic, extraction pending |
 | amp_settling | at most 40 ns | 25.1 | 25.4 | 27.9 | 24.3 | R3 | met on the schematic, extraction pending |
 | cmfb_phase_margin | at least 55 deg | 98.2 | 101.0 | 99.5 | 97.3 | R3 | met on the schematic, extraction pending |
@@ -67,13 +70,15 @@ with its reason.
 | R1 | `signoff sim signoff/timber_twostep.toml convert_sine --corner tt` | 8156ed4 |
 | R2 | `make ripple-words` (calibrate_dc at the four corners) | 8156ed4 |
 | R3 | `signoff sim signoff/timber_twostep.toml amp_stability amp_step cmfb_stability amp_psrr amp_range tg_tracking comparator_speed comparator_offset` | ddae7fc |
-| R4 | `signoff sim signoff/timber_twostep.toml supply_ripple --corner tt,ss_cold,ss_hot,ff_hot` | aa22fed |
+| R4 | `.ci/run` (`make check`, whole `signoff run`) on a clean clone | 1fd6484 |
 
 The circuits are unchanged since 8156ed4 except for comments. One
 whole-converter run takes about 1.8 CPU minutes a 200 ns conversion period on
 one ngspice thread: 22 minutes for `calibrate_dc` (2.45 us) at each corner,
-42.5 minutes for `convert_sine` (4.85 us) and RIPPLE_CPU for `supply_ripple`
-(3.97 us). The plan allowed 0.4 CPU minutes a conversion.
+42.5 minutes for `convert_sine` (4.85 us) and about 38 to 50 minutes for
+`supply_ripple` (3.97 us, read from the process table during R4, whose eight
+parallel runs shared the cores). The plan allowed 0.4 CPU minutes a
+conversion.
 
 ## A conversion on transistors
 
@@ -103,7 +108,8 @@ make check            # build, unit and controller tests, then signoff run
 ```
 
 `make converter CORNER=ss_cold` runs another corner. `.ci/run` installs the
-Python packages and runs `make check`.
+Python packages and runs `make check`, which took 75 minutes on 8 cores
+(380 CPU minutes) in R4.
 
 ## Tools
 
