@@ -52,10 +52,11 @@ def conversions(changes):
     done = [t for t in edges(changes, "cal_done", rising=True) if t > releases[0]]
     if not done:
         raise MeasureError("cal_done never rises after reset release")
+    end = max((t for series in changes.values() for t, _ in series), default=0.0)
     out = []
     for sampled in edges(changes, "sample_top", rising=False):
         read = sampled + READ_DELAY_S
-        if read > changes["__end__"]:
+        if read > end:
             break
         if value_at(changes, "valid", read) != 1:
             continue
@@ -75,8 +76,6 @@ def load(folder):
     if not vcd.exists():
         raise MeasureError(f"{vcd} is missing")
     changes = parse_vcd(vcd.read_text())
-    last = max((t for series in changes.values() for t, _ in series), default=0.0)
-    changes["__end__"] = last
     stimulus = folder / "stimulus.txt"
     if not stimulus.exists():
         raise MeasureError(f"{stimulus} is missing")
