@@ -15,7 +15,7 @@ xcomparator topn topp finep finen clock enable select decision vdd vss comparato
 
 * RESIDUE AMPLIFIER
 xamp topp topn outp outn cmctl cmbias ibias reset connect vdd vss residue_amp
-xcmfb outp outn cmctl vocm cmbias refresh vdd vss cmfb
+xcmfb outp outn cmctl vocm cmbias refresh vss vdd vss cmfb
 
 * FINE STAGE
 xfine outp outn vrefp vrefn finep finen track

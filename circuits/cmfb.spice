@@ -1,4 +1,4 @@
-.subckt cmfb outp outn cmctl vocm cmbias refresh vdd vss
+.subckt cmfb outp outn cmctl vocm cmbias refresh preset vdd vss
 
 * SENSE CAPACITORS
 * 60 fF per side against about 0.3 pF of sink gates on cmctl
