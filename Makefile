@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/timber_twostep.toml
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all check test test-python signoff converter gmid ripple-words clean
+.PHONY: all check test test-python signoff converter gmid ripple-words crossings mismatch clean
 
 all: cosim
 
@@ -32,6 +33,15 @@ gmid:
 # preloaded gain words of supply_ripple, from calibrate_dc at every corner
 ripple-words: all
 	$(PYTHON) -m timber_twostep.ripple_words --config $(CONFIG) --out benches/ripple_words.inc
+
+# short block benches at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) -m timber_twostep.crossings --jobs $(JOBS)
+
+# calibrate_dc at tt with two fixed mismatch seeds, outside CI
+mismatch: all
+	@status=0; $(SIGNOFF) sim -j 3 --out build/mismatch $(CONFIG) calibrate_dc --corner tt --samples 2 || status=$$?; \
+	for log in build/mismatch/spec/calibrate_dc/*/post.log; do echo "== $$log"; cat $$log; done; exit $$status
 
 clean:
 	rm -rf build spec
