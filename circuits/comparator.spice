@@ -4,12 +4,21 @@
 * nmos pairs: the inputs sit at 0.53 to 0.6 V, where an nmos at L 0.5u or more still has 0.2 V over
 * its threshold at ss_cold and a pmos has under 0.1 V. Separate devices on each side so that the
 * mismatch draws stay independent.
-xmc1 dp coarsep tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ 30 um2 against the 3.9 mV um of the kit
-xmc2 dn coarsen tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ matches xmc1
-xmf1 dp finep tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ fine offset is a common shift of all fine codes
-xmf2 dn finen tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ matches xmf1
+xmc1 dcp coarsep tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ 30 um2 against the 3.9 mV um of the kit
+xmc2 dcn coarsen tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ matches xmc1
+xmf1 dfp finep tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ fine offset is a common shift of all fine codes
+xmf2 dfn finen tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ matches xmf1
 xmtc tc evc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow tail lifts the source node and the pair gm/ID, so the latch offset is divided by more
 xmtf tf evf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same 2u tail as xmtc
+
+* SELECT SWITCHES
+* Each pair reaches the latch through its own series switches, and the unselected pair's are open.
+* With its tail off alone, a pair still conducts from its source into a drain that falls below its
+* gate voltage less a threshold, so the held voltage of the other stage moved the threshold.
+xmsc1 dp selc dcp vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ cascode of the coarse pair
+xmsc2 dn selc dcn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ matches xmsc1
+xmsf1 dp self dfp vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fine pair carries the same tail
+xmsf2 dn self dfn vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xmsf1
 
 * LATCH
 xmn3 outa outb dp vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 0.4u for latch matching
@@ -38,6 +47,10 @@ xmn_selb selb select vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xmp_selb selb select vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 pull-up
 xmn_sel sel selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, select settles in reset
 xmp_sel sel selb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 pull-up
+xmn_selc selc selb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12u of coarse switch gate
+xmp_selc selc selb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2:1 pull-up
+xmn_self self sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 6u of fine switch gate
+xmp_self self sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 pull-up
 xmp_evc_1 evc_x evb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ stacked, 1.5x evf: coarse edge is timed
 xmp_evc_2 evc selb evc_x vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ stacked pull-up, 2x width
 xmn_evc_1 evc evb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ parallel pull-down
