@@ -68,7 +68,7 @@ acontroller
 +  dither_p1 dither_p0 fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
 +  track refresh connect reset select enable dummy_step
 +  code4 code3 code2 code1 code0 sample_top sample
-+  d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d1_4 d1_3 d1_2 d1_1 d1_0
++  preset d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d1_4 d1_3 d1_2 d1_1 d1_0
 +  word_error over_range gain_word9 gain_word8 gain_word7 gain_word6
 +  gain_word5 gain_word4 gain_word3 gain_word2 gain_word1 gain_word0
 +  cal_done valid data9 data8 data7] controller
@@ -77,10 +77,10 @@ acontroller
 * Control lines leave the logic as standard-cell outputs would, with 100 ps edges.
 abridge_out
 + [sample sample_top code4 code3 code2 code1 code0 dummy_step enable select
-+  reset connect refresh track fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
++  reset connect refresh preset track fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
 +  dither_p1 dither_p0 dither_n1 dither_n0]
 + [a_sample a_sample_top a_code4 a_code3 a_code2 a_code1 a_code0 a_dummy_step
-+  a_enable a_select a_reset a_connect a_refresh a_track
++  a_enable a_select a_reset a_connect a_refresh a_preset a_track
 +  a_fcode6 a_fcode5 a_fcode4 a_fcode3 a_fcode2 a_fcode1 a_fcode0
 +  a_dither_p1 a_dither_p0 a_dither_n1 a_dither_n0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
@@ -88,6 +88,6 @@ abridge_out
 * ANALOG CORE
 xcore vinp vinn vrefp vrefn vcm vocm ibias clk
 + a_sample a_sample_top a_code4 a_code3 a_code2 a_code1 a_code0 a_dummy_step
-+ a_enable a_select a_reset a_connect a_refresh
++ a_enable a_select a_reset a_connect a_refresh a_preset
 + a_track a_fcode6 a_fcode5 a_fcode4 a_fcode3 a_fcode2 a_fcode1 a_fcode0
 + a_dither_p1 a_dither_p0 a_dither_n1 a_dither_n0 decision vdd 0 adc_core

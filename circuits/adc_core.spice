@@ -2,7 +2,7 @@
 
 .subckt adc_core vinp vinn vrefp vrefn vcm vocm ibias clock
 + sample sample_top code4 code3 code2 code1 code0 dummy_step
-+ enable select reset connect refresh
++ enable select reset connect refresh preset
 + track fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
 + dither_p1 dither_p0 dither_n1 dither_n0 decision vdd vss
 
@@ -15,7 +15,7 @@ xcomparator topn topp finep finen clock enable select decision vdd vss comparato
 
 * RESIDUE AMPLIFIER
 xamp topp topn outp outn cmctl cmbias ibias reset connect vdd vss residue_amp
-xcmfb outp outn cmctl vocm cmbias refresh vss vdd vss cmfb
+xcmfb outp outn cmctl vocm cmbias refresh preset vdd vss cmfb
 
 * FINE STAGE
 xfine outp outn vrefp vrefn finep finen track

@@ -19,6 +19,7 @@ module adc_controller #(
   output logic       reset,
   output logic       connect,
   output logic       refresh,
+  output logic       preset,
   output logic       track,
   output logic [6:0] fcode,
   output logic [1:0] dither_p,
@@ -42,6 +43,8 @@ module adc_controller #(
   localparam logic [6:0] FINE_START         = 7'b1000000;
   localparam logic [4:0] LEVEL_LOW          = 5'd15;
   localparam logic [4:0] LEVEL_HIGH         = 5'd16;
+  localparam logic [4:0] CONVERT_RESTORE    = 5'd12;  // cycle before the fine top plates track
+  localparam logic [4:0] FRAME_RESTORE      = 5'd3;
   localparam logic [3:0] DIVIDER_CYCLES     = 4'd9;
   localparam logic signed [10:0] WORD_MIN   = 11'sd128;
   localparam logic signed [10:0] WORD_MAX   = 11'sd511;
@@ -224,7 +227,25 @@ module adc_controller #(
     return l;
   endfunction
 
-  assign lines_next = decode_lines(mode_next, cycle_next, frame_next[2:1], fine_pending_next);
+  // The fine DAC keeps its last code and dither until the cycle before it tracks again, so its
+  // top plates hold the small SAR remainder and not the residue while the coarse pair decides.
+  function automatic lines_t keep_dither(lines_t decoded, logic [1:0] held_p, logic [1:0] held_n,
+                                         logic hold);
+    lines_t l;
+    l = decoded;
+    if (hold) begin
+      l.dither_p = held_p;
+      l.dither_n = held_n;
+    end
+    return l;
+  endfunction
+
+  logic fine_held_next;
+
+  assign fine_held_next = (mode_next == MODE_CONVERT && cycle_next < CONVERT_RESTORE)
+                       || (mode_next == MODE_CALIBRATE && cycle_next < FRAME_RESTORE);
+  assign lines_next = keep_dither(decode_lines(mode_next, cycle_next, frame_next[2:1], fine_pending_next),
+                                  lines.dither_p, lines.dither_n, fine_held_next);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) lines <= idle_lines();
@@ -240,6 +261,13 @@ module adc_controller #(
   assign connect    = lines.connect;
   assign refresh    = lines.refresh;
   assign track      = lines.track;
+
+  // CMFB PRESET
+  // Asserted through reset and released at the first edge after it, where the sequence starts.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) preset <= 1'b1;
+    else        preset <= 1'b0;
+  end
   assign dither_p   = lines.dither_p;
   assign dither_n   = lines.dither_n;
 
@@ -270,7 +298,7 @@ module adc_controller #(
 
   // FINE SAR
   logic       fine_decides;
-  logic       fine_ends;
+  logic       fine_restores;
   logic [2:0] fine_step;  // decisions already taken for this sample
   logic [6:0] fine_trial;
 
@@ -281,7 +309,7 @@ module adc_controller #(
       if (cycle >= 5'd17) begin
         fine_decides = 1'b1;
         fine_step    = 3'(cycle - 5'd17);
-      end else if (cycle <= 5'd2 && fine_pending) begin
+      end else if (cycle <= 5'd3 && fine_pending) begin
         fine_decides = 1'b1;
         fine_step    = 3'(cycle + 5'd3);
       end
@@ -291,14 +319,14 @@ module adc_controller #(
     end
   end
 
-  assign fine_trial = FINE_START >> fine_step;
-  assign fine_ends  = (mode == MODE_CONVERT && cycle == 5'd3)
-                   || (mode == MODE_CALIBRATE && cycle == LAST_FRAME_CYCLE);
+  assign fine_trial    = FINE_START >> fine_step;
+  assign fine_restores = (mode_next == MODE_CONVERT && cycle_next == CONVERT_RESTORE)
+                      || (mode_next == MODE_CALIBRATE && cycle_next == FRAME_RESTORE);
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)            fcode <= FINE_START;
-    else if (fine_ends)    fcode <= FINE_START;
-    else if (fine_decides) fcode <= (decision ? fcode : fcode & ~fine_trial) | (fine_trial >> 1);
+    if (!rst_n)             fcode <= FINE_START;
+    else if (fine_decides)  fcode <= (decision ? fcode : fcode & ~fine_trial) | (fine_trial >> 1);
+    else if (fine_restores) fcode <= FINE_START;
   end
 
   // CODE COMBINATION

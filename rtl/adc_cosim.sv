@@ -4,17 +4,17 @@ module adc_cosim #(
 ) (
   input  logic [15:0] inputs,
   output logic [31:0] outputs_lower,  // output word bits 31 to 0
-  output logic [28:0] outputs_upper   // output word bits 60 to 32
+  output logic [29:0] outputs_upper   // output word bits 61 to 32
 );
 
   // The d_cosim shim tests output bits with an int-sized mask, so a port wider
-  // than 32 bits mirrors bits 32 and up onto the low ones. The 61-bit output
+  // than 32 bits mirrors bits 32 and up onto the low ones. The 62-bit output
   // word is therefore split, and both halves stay in Verilator's 32-bit port
   // class so that they keep their declaration order.
-  logic [60:0] outputs;
+  logic [61:0] outputs;
 
   assign outputs_lower = outputs[31:0];
-  assign outputs_upper = outputs[60:32];
+  assign outputs_upper = outputs[61:32];
 
   adc_controller #(
     .W_RESET(W_RESET)
@@ -47,7 +47,8 @@ module adc_cosim #(
     .over_range (outputs[47]),
     .word_error (outputs[48]),
     .d1         (outputs[53:49]),
-    .d2         (outputs[60:54])
+    .d2         (outputs[60:54]),
+    .preset     (outputs[61])
   );
 
 endmodule

@@ -42,7 +42,7 @@ acontroller
 +  ddither_p1 ddither_p0 dfcode6 dfcode5 dfcode4 dfcode3 dfcode2 dfcode1 dfcode0
 +  dtrack drefresh dconnect dreset dselect denable ddummy_step
 +  dcode4 dcode3 dcode2 dcode1 dcode0 dsample_top dsample
-+  dd2_6 dd2_5 dd2_4 dd2_3 dd2_2 dd2_1 dd2_0 dd1_4 dd1_3 dd1_2 dd1_1 dd1_0
++  dpreset dd2_6 dd2_5 dd2_4 dd2_3 dd2_2 dd2_1 dd2_0 dd1_4 dd1_3 dd1_2 dd1_1 dd1_0
 +  dword_error dover_range dgain_word9 dgain_word8 dgain_word7 dgain_word6
 +  dgain_word5 dgain_word4 dgain_word3 dgain_word2 dgain_word1 dgain_word0
 +  dcal_done dvalid ddata9 ddata8 ddata7] controller
@@ -50,12 +50,12 @@ acontroller
 
 abridge_out
 + [dsample dsample_top dcode4 dcode3 dcode2 dcode1 dcode0 ddummy_step denable
-+  dselect dreset dconnect drefresh dtrack dfcode6 dfcode0 ddither_p0 ddither_p1
++  dselect dreset dconnect drefresh dpreset dtrack dfcode6 dfcode0 ddither_p0 ddither_p1
 +  dcal_done dvalid dword_error dgain_word9 dgain_word8 dgain_word7 dgain_word6
 +  dgain_word5 dgain_word4 dgain_word3 dgain_word2 dgain_word1 dgain_word0
 +  ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0]
 + [sample sample_top code4 code3 code2 code1 code0 dummy_step enable
-+  select reset connect refresh track fcode6 fcode0 dither_p0 dither_p1
++  select reset connect refresh preset track fcode6 fcode0 dither_p0 dither_p1
 +  cal_done valid word_error gain_word9 gain_word8 gain_word7 gain_word6
 +  gain_word5 gain_word4 gain_word3 gain_word2 gain_word1 gain_word0
 +  data9 data8 data7 data6 data5 data4 data3 data2 data1 data0] bridge_out
@@ -64,7 +64,7 @@ abridge_out
 .control
 set num_threads=1
 save clk decision sample sample_top code4 code3 code2 code1 code0 dummy_step
-+ enable select reset connect refresh track fcode6 fcode0 dither_p0 dither_p1
++ enable select reset connect refresh preset track fcode6 fcode0 dither_p0 dither_p1
 + cal_done valid word_error gain_word9 gain_word8 gain_word7 gain_word6
 + gain_word5 gain_word4 gain_word3 gain_word2 gain_word1 gain_word0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
@@ -99,6 +99,8 @@ let t_cal_top_fall = -1
 let t_cal_dither = -1
 let t_cal_done = -1
 let t_valid = -1
+let t_preset_fall = -1
+let preset_in_reset = -1
 
 meas tran t_first_sample when v(sample)=0.6 rise=1
 meas tran t_sample_fall when v(sample)=0.6 fall=1
@@ -121,6 +123,8 @@ meas tran t_cal_reset_rise when v(reset)=0.6 rise=1 td=60n
 meas tran t_cal_dither when v(dither_p0)=0.6 rise=1
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
 meas tran t_valid when v(valid)=0.6 rise=1
+meas tran t_preset_fall when v(preset)=0.6 fall=1
+meas tran preset_in_reset find v(preset) at=50n
 
 * Edge to output delay, measured on the first conversion's sample line
 let output_delay = t_first_sample - (edge_time + 129 * period)
@@ -179,6 +183,16 @@ repeat 18
     let failures = failures + 1
   end
   let index = index + 1
+end
+
+* CMFB preset through reset, released at edge 1
+if preset_in_reset lt threshold
+  echo "smoke FAIL: preset low in reset"
+  let failures = failures + 1
+end
+if abs((t_preset_fall - edge_time - output_delay) / period - 1) gt 0.01
+  echo "smoke FAIL: preset does not fall at edge 1"
+  let failures = failures + 1
 end
 
 * sample stays low through calibration and falls with sample_top

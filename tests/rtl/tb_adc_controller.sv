@@ -23,6 +23,7 @@ module tb_adc_controller;
   logic       reset;
   logic       connect;
   logic       refresh;
+  logic       preset;
   logic       track;
   logic [6:0] fcode;
   logic [1:0] dither_p;
@@ -136,7 +137,10 @@ module tb_adc_controller;
   int     frame_level;
   int     frame_dither;
   int     conversion_coarse;
-  logic [60:0] all_outputs;
+  logic [61:0] all_outputs;
+  logic [6:0]  held_fcode;     // final fine code of the last fine SAR
+  logic [3:0]  held_dither;    // dither lines at its end
+  int          edges_since_release;
 
   int frame_levels[$];
   int frame_dithers[$];
@@ -144,6 +148,7 @@ module tb_adc_controller;
   int frame_starts;
 
   int unknown_errors, valid_errors, table_errors, sample_errors;
+  int preset_errors, hold_count;
   int order_errors, order_count, tracking_errors;
   string table_message, order_message, tracking_message;
 
@@ -198,14 +203,20 @@ module tb_adc_controller;
 
     // Icarus misreports $isunknown of a concatenation, so the outputs are packed first.
     all_outputs = {sample, sample_top, code, dummy_step, enable, select, reset, connect, refresh,
-                   track, fcode, dither_p, dither_n, data, valid, cal_done, gain_word,
+                   preset, track, fcode, dither_p, dither_n, data, valid, cal_done, gain_word,
                    over_range, word_error, d1, d2};
     if (clocked_in_reset && $isunknown(all_outputs)) unknown_errors++;
+
+    // CMFB preset: high through reset, low from the first edge after release
+    if (!rst_n && preset !== 1'b1) preset_errors++;
+    if (rst_n && edges_since_release > 0 && preset !== 1'b0) preset_errors++;
 
     if (!rst_n) begin
       phase              = PHASE_RESET;
       track_fell         = 1'b0;
       conversion_pending = 1'b0;
+      held_fcode         = 7'b1000000;
+      held_dither        = '0;
     end else begin
       if (valid && !cal_done) valid_errors++;
 
@@ -228,6 +239,13 @@ module tb_adc_controller;
         phase_cycle++;
       end
 
+      // The final fine code, with its last decision, stays on the fine DAC after the data edge.
+      data_edge = previous_phase == PHASE_CONVERT && previous_cycle == 3 && previous_pending;
+      if (data_edge) begin
+        held_fcode  = d2;
+        held_dither = '0;
+      end
+
       // TABLE
       if (phase == PHASE_CONVERT) begin
         if (phase_cycle > 19) begin
@@ -243,9 +261,15 @@ module tb_adc_controller;
           expect_line("connect", connect, CONVERT_CONNECT[phase_cycle]);
           expect_line("refresh", refresh, CONVERT_REFRESH[phase_cycle]);
           expect_line("track", track, CONVERT_TRACK[phase_cycle]);
-          expect_line("dither", |{dither_p, dither_n}, 1'b0);
+          if (phase_cycle >= 12 || conversion_pending)
+            expect_line("dither", |{dither_p, dither_n}, 1'b0);
+          if ((phase_cycle >= 4 || !conversion_pending) && phase_cycle <= 11) begin
+            expect_line("fcode held", fcode == held_fcode, 1'b1);
+            expect_line("dither held", {dither_p, dither_n} == held_dither, 1'b1);
+            hold_count++;
+          end
           if (phase_cycle <= 7) expect_line("code trial", code == 5'b10000, 1'b1);
-          if (phase_cycle >= 4 && phase_cycle <= 17) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
+          if (phase_cycle >= 12 && phase_cycle <= 17) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
           if (phase_cycle == 12) conversion_coarse = code;
           if (phase_cycle > 12) expect_line("code held", code == 5'(conversion_coarse), 1'b1);
         end
@@ -263,8 +287,17 @@ module tb_adc_controller;
           expect_line("refresh", refresh, FRAME_REFRESH[phase_cycle]);
           expect_line("track", track, FRAME_TRACK[phase_cycle]);
           if (phase_cycle <= 1) expect_line("code start", code == 5'b10000, 1'b1);
-          if (phase_cycle <= 8) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
-          if (phase_cycle <= 7) expect_line("dither at rest", |{dither_p, dither_n}, 1'b0);
+          if (phase_cycle <= 2) begin
+            expect_line("fcode held", fcode == held_fcode, 1'b1);
+            expect_line("dither held", {dither_p, dither_n} == held_dither, 1'b1);
+            hold_count++;
+          end
+          if (phase_cycle >= 3 && phase_cycle <= 8) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
+          if (phase_cycle >= 3 && phase_cycle <= 7) expect_line("dither at rest", |{dither_p, dither_n}, 1'b0);
+          if (phase_cycle == 15) begin
+            held_fcode  = fcode;
+            held_dither = {dither_p, dither_n};
+          end
           if (phase_cycle == 2) frame_level = code;
           if (phase_cycle > 2) expect_line("code held", code == 5'(frame_level), 1'b1);
           if (phase_cycle == 8) frame_dither = dither_moves();
@@ -334,7 +367,6 @@ module tb_adc_controller;
 
       // DATA
       // The edge after conversion cycle 3 of a pending sample delivers its data.
-      data_edge = previous_phase == PHASE_CONVERT && previous_cycle == 3 && previous_pending;
       if (data_edge && record_input.size() == 0) begin
         if (combination_errors == 0) combination_message = $sformatf("data without a sample at %0t", $time);
         combination_errors++;
@@ -379,6 +411,11 @@ module tb_adc_controller;
   end
 
   always @(posedge clk) if (!rst_n) clocked_in_reset = 1'b1;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) edges_since_release <= 0;
+    else        edges_since_release <= edges_since_release + 1;
+  end
 
   // SCENARIO HELPERS
   // Reset is released 1 ns after a falling edge, clear of the monitor, and the
@@ -576,6 +613,8 @@ module tb_adc_controller;
     order_errors   = 0;
     order_count    = 0;
     tracking_errors = 0;
+    preset_errors  = 0;
+    hold_count     = 0;
 
     // power-up calibration at the typical gain and at the ends of the gain range
     calibrate_and_ramp("typical gain", 296.3, 6.0, 1'b1);
@@ -646,6 +685,9 @@ module tb_adc_controller;
     if (order_errors == 0) order_message = $sformatf("only %0d track releases seen", order_count);
     check("DR6 reset one cycle after track falls", order_errors == 0 && order_count > 100, order_message);
     check("amplifier in its loop while tracking", tracking_errors == 0, tracking_message);
+    check("CMFB preset through reset only", preset_errors == 0, $sformatf("%0d cycles wrong", preset_errors));
+    check("fine code held until the cycle before tracking", hold_count > 10000,
+          $sformatf("only %0d cycles of held fine code seen", hold_count));
     note($sformatf("%0d track releases checked", order_count));
 
     $display("%0d passed, %0d failed", passed, failed);
