@@ -4,8 +4,8 @@
 * nmos pairs: the inputs sit at 0.53 to 0.6 V, where an nmos at L 0.5u or more still has 0.2 V over
 * its threshold at ss_cold and a pmos has under 0.1 V. Separate devices on each side so that the
 * mismatch draws stay independent.
-xmc1 dcp coarsep tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ 30 um2 against the 3.9 mV um of the kit
-xmc2 dcn coarsen tc vss sg13_lv_nmos w=30u l=1u ng=8 as=6.375p ad=5.1p ps=40.9u pd=32.72u $ matches xmc1
+xmc1 dcp coarsep tc vss sg13_lv_nmos w=60u l=1u ng=16 as=11.475p ad=10.2p ps=73.62u pd=65.44u $ 60 um2: offset over attenuation falls as the pair grows
+xmc2 dcn coarsen tc vss sg13_lv_nmos w=60u l=1u ng=16 as=11.475p ad=10.2p ps=73.62u pd=65.44u $ matches xmc1
 xmf1 dfp finep tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ fine offset is a common shift of all fine codes
 xmf2 dfn finen tf vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ matches xmf1
 xmtc tc evc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow tail lifts the source node and the pair gm/ID, so the latch offset is divided by more
