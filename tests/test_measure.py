@@ -248,6 +248,42 @@ def test_calibrate_dc_report(tmp_path):
     assert figures["gain_word"] == 296
 
 
+def dc_levels_case(tmp_path, coarse_codes):
+    """Four DC levels at the centres of codes 40, 360, 660 and 980, converted with the given D1."""
+    codes = [(d1, 63, c) for d1, c in zip(coarse_codes, (40, 360, 660, 980)) for _ in range(2)]
+    text, sampled = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    levels = [(sampled[2 * i] - 50e-9, sampled[2 * i + 1] + 50e-9, c) for i, c in enumerate((40, 360, 660, 980))]
+    (tmp_path / "stimulus.txt").write_text("".join(f"level {a} {b} {c}\n" for a, b, c in levels))
+    return report.calibrate_dc(*report.load(tmp_path))
+
+
+def test_coarse_misses_known_answer(tmp_path):
+    assert dc_levels_case(tmp_path, (1, 11, 20, 30))["coarse_misses"] == 0
+    # one low below a threshold and one high above the next
+    assert dc_levels_case(tmp_path, (0, 11, 21, 30))["coarse_misses"] == 2
+    assert dc_levels_case(tmp_path, (0, 10, 20, 30))["coarse_misses"] == 2
+
+
+def test_coarse_misses_fails_on_garbled_codes(tmp_path):
+    dc_levels_case(tmp_path, (1, 11, 20, 30))
+    (tmp_path / "codes.vcd").write_text((CASES / "garbled.vcd").read_text())
+    assert report.main(["calibrate_dc", "--folder", str(tmp_path)]) == 1
+
+
+def test_coarse_misses_refuses_garbled_input():
+    assert report.coarse_misses([1, 11, 20, 30], [40, 360, 660, 980]) == 0
+    assert report.coarse_misses([1, 12], [40, 360]) == 1
+    with pytest.raises(MeasureError):
+        report.coarse_misses([1, 11, 20], [40, 360, 660, 980])
+    with pytest.raises(MeasureError):
+        report.coarse_misses([], [])
+    with pytest.raises(MeasureError):
+        report.coarse_misses([1, 32], [40, 360])
+    with pytest.raises(MeasureError):
+        report.coarse_misses([1, 11], [40, 1024])
+
+
 def test_calibrate_dc_report_worst_in_both_orders(tmp_path):
     for first, second in ((45, 657), (37, 665)):
         codes = [(1, 50, first), (1, 50, first), (11, 63, 360), (11, 63, 360), (20, 80, second), (20, 80, second), (30, 70, 980), (30, 70, 980)]

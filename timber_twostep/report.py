@@ -87,23 +87,39 @@ def print_conversions(samples):
         print(f"conversion at {sampled * 1e9:8.1f} ns: D1 {d1:2d} D2 {d2:3d} code {code:4d}{' over range' if over else ''}")
 
 
+def coarse_misses(coarse_codes, codes):
+    """How many conversions got a coarse code other than floor(code / 32) of their input."""
+    coarse_codes = list(coarse_codes)
+    codes = list(codes)
+    if not codes or len(coarse_codes) != len(codes):
+        raise MeasureError(f"{len(coarse_codes)} coarse codes against {len(codes)} inputs")
+    for coarse, code in zip(coarse_codes, codes):
+        if not 0 <= coarse <= 31:
+            raise MeasureError(f"coarse code {coarse} out of range")
+        if not 0 <= code < 1024:
+            raise MeasureError(f"input code {code} out of range")
+    return sum(coarse != code // 32 for coarse, code in zip(coarse_codes, codes))
+
+
 def calibrate_dc(changes, stimulus):
     levels, _, _, _ = stimulus
     if len(levels) != 4:
         raise MeasureError(f"calibrate_dc needs four DC levels, the stimulus has {len(levels)}")
     release, done, samples = conversions(changes)
     print_conversions(samples)
-    measured, expected = [], []
+    measured, coarse, expected = [], [], []
     for start, end, code in levels:
         inside = [s for s in samples if start + CLOCK_S <= s[0] < end]
         if not inside:
             raise MeasureError(f"no conversion sampled the level {code} between {start:.4g} and {end:.4g} s")
         measured.append(inside[-1][1])
+        coarse.append(inside[-1][2])
         expected.append(code)
     word = bus_at(changes, "gain_word", 10, done + CLOCK_S)
     return {
         "cal_conversions": (done - release) / PERIOD_S,
         "dc_error_lsb": worst_error(measured, expected),
+        "coarse_misses": coarse_misses(coarse, expected),
         "gain_word": word,
         "word_error": value_at(changes, "word_error", done + CLOCK_S),
     }
