@@ -374,6 +374,8 @@ module adc_controller #(
     end
   end
 
+  // valid stays low through reset, the calibration frames and the divider. The CMFB is preset
+  // in reset, so every conversion with valid data amplifies after a preset start.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                             valid <= 1'b0;
     else if (start_calibration)             valid <= 1'b0;
