@@ -21,8 +21,8 @@ xmsf1 dp self dfp vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 xmsf2 dn self dfn vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same size as xmsf1
 
 * LATCH
-xmn3 outa outb dp vss sg13_lv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ 3.6 um2: its offset reaches the gates divided by about 5
-xmn4 outb outa dn vss sg13_lv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ matches xmn3
+xmn3 outa outb dp vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 0.4u for latch matching
+xmn4 outb outa dn vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmn3
 xmp3 outa outb vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ L 0.3u for matching
 xmp4 outb outa vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmp3
 
