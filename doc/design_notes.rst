@@ -34,24 +34,25 @@ Comparator enable
    gates its own clock, so it fires only in the 12 decision cycles of a
    conversion.
 
-A corrected coarse decision
----------------------------
+Coarse decisions after calibration
+----------------------------------
 
-The redundancy works in the first converter. In ``calibrate_dc`` at tt
-(schematic, ``signoff sim``), the input at the centre of code 360 (-236.7 mV)
-was sampled after calibration with ``W = 279``. The coarse SAR returned
-``D1 = 10`` where the coarse thresholds give 11, so the residue was +24.5 LSB
-instead of -7.5 LSB. The fine stage caught it near the top of its range with
-``D2 = 113``, and the controller produced
+In ``calibrate_dc`` at tt on the first converter (schematic, ``signoff sim``),
+the input at the centre of code 360 (-236.7 mV) was sampled after calibration
+with ``W = 279``. The coarse SAR returned ``D1 = 10`` where the coarse
+thresholds give 11, so the residue was +24.5 LSB instead of -7.5 LSB. The fine
+stage caught it near the top of its range with ``D2 = 113``, and the controller
+produced
 
 .. code-block:: none
 
    32 x 10 + 16 + floor(32 (4 x 113 - 254) / 279) = 336 + 22 = 358
 
-against the ideal 360. ``D1`` alone would have been 24 LSB off. At ss_cold the
-same input gave ``D1 = 11``, ``D2 = 48`` and code 360. The 2 LSB left at tt (3
-at ss_hot) come from the amplifier's gain droop near plus or minus 0.6 V, where
-the large residue lands, and they keep ``dc_accuracy`` in ``signoff/pending``.
+against the ideal 360. This is not the redundancy absorbing an ordinary
+comparator error. The wrong decision came from the comparator's unselected
+fine pair (DR14, below), and it used up most of the 12.5 mV of redundancy on
+an input 8.5 LSB away from a threshold. The residue then landed where the
+amplifier's gain droops, which left 2 LSB at tt and 3 at ss_hot.
 
 Design failures
 ---------------
@@ -168,21 +169,62 @@ Summing-node attenuation of 0.65
 
 Whole-converter runs 4.5 times over their CPU budget
    With 330 PSP transistors, control edges of 100 ps every 5 ns and
-   ``reltol=1e-4``, ngspice takes about 1.8 CPU minutes for each 200 ns
+   ``reltol=1e-4``, ngspice took about 1.8 CPU minutes for each 200 ns
    conversion period on one thread (``calibrate_dc``, 2.45 us, about 22 minutes
    at each corner, ``convert_sine``, 4.85 us, 42.5 minutes at tt), against the
    plan's 0.4. The benches were shortened to one conversion a DC level and a
-   time step limit of 0.5 ns (12 % faster than 50 ps). KLU gave another 6 % and
-   is not used. Fewer driver devices in the DACs are the next step.
+   time step limit of 0.5 ns (12 % faster than 50 ps). We then ran the whole
+   ``calibrate_dc`` of the first converter at ss_cold with four sets of
+   options, two runs at a time on a loaded machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options (with ``method=gear``)
+        - CPU
+        - Time points
+        - Codes and gain word
+      * - ``reltol=1e-4``
+        - 2079 s
+        - 135,884
+        - reference (D1 1, 11, 20, 30, W = 270)
+      * - ``reltol=1e-3``
+        - 876 s
+        - 60,060
+        - the same
+      * - ``reltol=1e-3`` and KLU
+        - 936 s
+        - 60,033
+        - the same
+      * - ``reltol=1e-3 trtol=10``
+        - 955 s
+        - 60,060
+        - the same
+
+   ``reltol=1e-3`` takes 2.4 times less CPU. KLU does not help, because
+   90 % of the time goes into loading the PSP devices, not into the matrix.
+   On the first 600 ns, 29 % of the time points were rejected, and neither
+   ``trtol=40`` nor ``itl4=40`` changed a single point. The steps are therefore
+   set by breakpoints and event alignment at the 100 ps edges of the clock and
+   the control lines, not by truncation error or Newton convergence. The
+   median step is 11 ps, and half of the points fall within 1 ns after a
+   clock edge.
 
 Coarse SAR one code low after calibration
-   After calibration, inputs 8.5 LSB above a coarse threshold convert with
-   ``D1`` one low at tt, ss_hot and ff_hot, a coarse error of more than 13 mV at
-   the input. With the gain word preloaded and no calibration frames, the same
-   input at tt gives the right ``D1`` and the comparator sees -8.5 mV on its
-   gates for the last coarse bit. The cause is not yet isolated. The floating
-   local reference rails of the coarse DAC and the common mode that the
-   calibration frames leave on the summing nodes are the first suspects.
+   After calibration, inputs 8.5 LSB above a coarse threshold converted with
+   ``D1`` one low at tt, ss_hot and ff_hot. The waveforms of ``calibrate_dc``
+   at tt showed the cause. At the last coarse trial of the conversion sampled
+   at 1645 ns the coarse gates saw +9.49 mV, yet the decision was low, because
+   the fine DAC's top plates, which are the fine pair's gates, still held
+   +0.446 V from the last calibration frame. With the word preloaded they held
+   the small remainder of the previous conversion and the decision was right.
+   The fine pair's tail was off, but once a drain fell below its gate voltage
+   less a threshold late in the decision, the pair conducted from its held
+   source node into the drain and moved the latch's threshold by more than
+   9.5 mV. In normal conversion the fine gates hold the previous residue, so
+   the error follows the signal (DR14). Each pair now reaches the latch through
+   series switches that the select line opens for the unselected pair, and the
+   fine DAC keeps its final code until the next tracking phase.
 
 Valid data before the CMFB has converged
    With the gain word preloaded, conversions start ten cycles after reset
