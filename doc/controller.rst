@@ -40,8 +40,18 @@ A conversion is 20 cycles. The coarse SAR takes its decisions at the edges that
 end cycles 7 to 11, and ``code`` then holds D1 until cycle 19. At the end of cycle
 19 D1 is copied to ``sample_d1`` and ``code`` returns to ``10000``. The fine SAR
 decides at the ends of cycles 17, 18 and 19 and of cycles 0 to 3 of the next
-conversion, and ``fcode`` returns to ``1000000`` at the end of cycle 3. Both SARs
-keep the bit under trial when ``decision`` is high.
+conversion. ``fcode`` and the dither lines then hold the final code until the end
+of cycle 12 and return to ``1000000`` for tracking in cycle 13, so the fine top
+plates, which are the gates of the comparator's fine pair, carry only the small
+SAR remainder while the coarse pair decides (DR14). In a calibration frame the
+code is held likewise until the end of frame cycle 3. Both SARs keep the bit
+under trial when ``decision`` is high.
+
+``preset`` is high while ``rst_n`` is low and falls at the first clock edge after
+reset release. The CMFB starts from its balance point at that edge, so every
+amplification after reset, with or without a preloaded word, starts with the
+common mode near ``vocm``. ``valid`` stays low through reset, the calibration
+frames and the divider.
 
 The first conversion after reset or calibration has no pending sample, so
 ``enable`` stays low in its cycles 0 to 3 and ``fcode`` stays at ``1000000``.
@@ -123,9 +133,9 @@ Cosimulation interface
 takes the ports in the order of Verilator's model header, which groups them by
 width class and only then by declaration. The shim that it compiles in tests
 output bits with a 32-bit mask, and a 64-bit port mirrors bits 32 and up onto
-bits 0 and up. We therefore use one 16-bit input vector and split the 61-bit
+bits 0 and up. We therefore use one 16-bit input vector and split the 62-bit
 output word into two ports of the 32-bit class, ``outputs_lower`` (word bits 31
-to 0) and ``outputs_upper`` (word bits 60 to 32), which keep their declaration
+to 0) and ``outputs_upper`` (word bits 61 to 32), which keep their declaration
 order. ``d_cosim`` lists every vector from its most significant bit down.
 
 =========== ================ ===========
@@ -159,14 +169,15 @@ Output bit  Signal             ``d_cosim``
 21, 22      ``dither_p0..1``   10, 9
 23, 24      ``dither_n0..1``   8, 7
 25 to 31    ``data0..6``       6 to 0
-32 to 34    ``data7..9``       60 to 58
-35          ``valid``          57
-36          ``cal_done``       56
-37 to 46    ``gain_word0..9``  55 to 46
-47          ``over_range``     45
-48          ``word_error``     44
-49 to 53    ``d1_0..4``        43 to 39
-54 to 60    ``d2_0..6``        38 to 32
+32 to 34    ``data7..9``       61 to 59
+35          ``valid``          58
+36          ``cal_done``       57
+37 to 46    ``gain_word0..9``  56 to 47
+47          ``over_range``     46
+48          ``word_error``     45
+49 to 53    ``d1_0..4``        44 to 40
+54 to 60    ``d2_0..6``        39 to 33
+61          ``preset``         32
 =========== ================== ===========
 
 The instance in ``tests/cases/cosim_smoke.sp`` is written out in this order and

@@ -84,10 +84,11 @@ Comparator, amplifier and CMFB
 Line         Meaning when high
 ============ =====================================================================
 ``enable``   the comparator evaluates while the clock is low
-``select``   coarse pair (``coarsep``, ``coarsen``); low: fine pair
+``select``   coarse pair (``coarsep``, ``coarsen``) switched onto the latch; low: fine pair
 ``reset``    amplifier in reset: ``Cf`` discharged, outputs held at common mode
 ``connect``  amplifier inputs on the top plates and ``Cf`` in the loop
 ``refresh``  CMFB refresh capacitors on ``vocm`` and ``cmbias``
+``preset``   CMFB held at its balance point, during reset only
 ============ =====================================================================
 
 Normal conversion (20 cycles)
@@ -97,10 +98,10 @@ Normal conversion (20 cycles)
 Cycle      sample sample_top code4..0       dummy_step enable   select    reset     connect track   fcode
 ========== ====== ========== ============== ========== ======== ========= ========= ======= ========================
 0 to 3     1      1          10000          0          1        0         1         0       0       fine bits 3 to 0 of the previous sample
-4, 5       1      1          10000          0          0        0         1         0       0       1000000
-6          0      0          10000 (trial)  0          0        1         1         0       0       1000000
-7 to 11    0      0          SAR            0          1        1         1         0       0       1000000
-12         0      0          D1             1          0        1         0         0       0       1000000
+4, 5       1      1          10000          0          0        0         1         0       0       final code, held
+6          0      0          10000 (trial)  0          0        1         1         0       0       final code, held
+7 to 11    0      0          SAR            0          1        1         1         0       0       final code, held
+12         0      0          D1             1          0        1         0         0       0       final code, held
 13 to 16   0      0          D1             1          0        0         0         1       1       1000000
 17         0      0          D1             1          1        0         0         1       0       1000000 (bit 6 trial)
 18, 19     0      0          D1             1          1        0         1         0       0       fine bits 5, 4
