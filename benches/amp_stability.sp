@@ -1,6 +1,6 @@
 Residue amplifier differential loop gain
 
-.param vac=1 iac=0 aid_ohms=1meg
+.param vac=1 iac=0 aid_ohms=1meg swing=0
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
 * ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
@@ -75,9 +75,15 @@ xwcmctl cmctl 0 cparasitic c=4f
 * weak feedback path that holds the outputs at the offset, and cmctl at the level where the refreshed
 * sense capacitors hold the common mode at vocm.
 lholdp topp holdp 1g
-rholdp holdp vcm {aid_ohms}
+rholdp holdp vcm_p {aid_ohms}
 lholdn topn holdn 1g
-rholdn holdn vcm {aid_ohms}
+rholdn holdn vcm_n {aid_ohms}
+
+* OUTPUT SWING
+* A small DC offset on the hold path moves the outputs by about ten times its value, so the loop
+* gain is also read with the outputs near 0.53 plus and minus 0.3 V per side.
+bswingp vcm_p 0 v=v(vcm)-{swing}/20
+bswingn vcm_n 0 v=v(vcm)+{swing}/20
 lfeedp topp feedp 1g
 rfeedp feedp outp {10*aid_ohms}
 lfeedn topn feedn 1g
@@ -96,31 +102,57 @@ iinjectn 0 outn dc 0 ac {iac} 180
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xamp.fbp) v(xamp.fbn) i(vprobep) i(vproben)
-ac dec 20 10k 10g
-let tv = -(v(outp) - v(outn))/(v(xamp.fbp) - v(xamp.fbn))
-alterparam vac = 0
-alterparam iac = 1
-reset
-save v(outp) v(outn) v(xamp.fbp) v(xamp.fbn) i(vprobep) i(vproben)
-ac dec 20 10k 10g
-let shunt = (i(vproben) - i(vprobep))/2
-let ti = (1 - shunt)/shunt
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let dc_loop_gain_db = loop_db[0]
-let f_unity = 0
-meas ac f_unity when loop_db=0 fall=1
-if f_unity <= 0
-  echo "no unity crossing"
-  quit 1
+let worst_loop_db = 1000
+let worst_open_db = 1000
+foreach swing 0 0.6 -0.6
+  alterparam swing = $swing
+  alterparam vac = 1
+  alterparam iac = 0
+  reset
+  save v(outp) v(outn) v(topp) v(topn) v(xamp.fbp) v(xamp.fbn) i(vprobep) i(vproben)
+  op
+  let out_dc = v(outp) - v(outn)
+  set out_dc_text = "$&out_dc"
+  ac dec 20 10k 10g
+  set voltage_plot = $curplot
+  let tv = -(v(outp) - v(outn))/(v(xamp.fbp) - v(xamp.fbn))
+  let open_db = db((v(outp) - v(outn))/(v(topp) - v(topn)))
+  alterparam vac = 0
+  alterparam iac = 1
+  reset
+  save v(outp) v(outn) v(xamp.fbp) v(xamp.fbn) i(vprobep) i(vproben)
+  ac dec 20 10k 10g
+  let shunt = (i(vproben) - i(vprobep))/2
+  let ti = (1 - shunt)/shunt
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let dc_loop_db = loop_db[0]
+  let dc_open_db = {$voltage_plot}.open_db[0]
+  echo "swing $swing: output $out_dc_text V, loop gain $&dc_loop_db dB, open-loop gain $&dc_open_db dB"
+  if dc_loop_db < worst_loop_db
+    let worst_loop_db = dc_loop_db
+  end
+  if dc_open_db < worst_open_db
+    let worst_open_db = dc_open_db
+  end
+  if $swing = 0
+    let f_unity = 0
+    meas ac f_unity when loop_db=0 fall=1
+    if f_unity <= 0
+      echo "no unity crossing"
+      quit 1
+    end
+    meas ac phase_unity find loop_deg at=f_unity
+    let phase_margin_deg = 180 + phase_unity
+    let loop_bw_mhz = f_unity/1e6
+    set margin_text = "$&phase_margin_deg"
+    set bandwidth_text = "$&loop_bw_mhz"
+  end
 end
-meas ac phase_unity find loop_deg at=f_unity
-let phase_margin_deg = 180 + phase_unity
-let loop_bw_mhz = f_unity/1e6
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "loop_bw_mhz = $&loop_bw_mhz"
-echo "dc_loop_gain_db = $&dc_loop_gain_db"
+echo "phase_margin_deg = $margin_text"
+echo "loop_bw_mhz = $bandwidth_text"
+echo "dc_loop_gain_db = $&worst_loop_db"
+echo "open_loop_gain_db = $&worst_open_db"
 .endc
 .end
