@@ -79,7 +79,7 @@ bhold cmctl 0 i=(1-u(time))*(v(cmctl)-v(aid))
 .control
 set num_threads=1
 save v(outp) v(outn) i(vsupply)
-tran 20p 300n
+tran 0.1n 300n
 let vout = v(outp) - v(outn)
 let final_v = vout[length(vout)-1]
 let error = abs(vout - final_v)
@@ -93,6 +93,8 @@ end
 let settle_ns = (t_settled - 130n)*1e9
 echo "settle_ns = $&settle_ns"
 echo "final_v = $&final_v"
+meas tran start_v find vout at=130n
+echo "start_v = $&start_v"
 meas tran supply_amps avg i(vsupply) from=140n to=160n
 let supply_ua = -supply_amps*1e6
 echo "supply_ua = $&supply_ua"

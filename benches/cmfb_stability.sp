@@ -1,6 +1,12 @@
-Common-mode loop gain of the residue amplifier and its CMFB, and CMFB start-up
+Common-mode loop gain of the residue amplifier and its CMFB, and CMFB start from a preset
 
-.param vac=1 iac=0 aid_ohms=1meg line_dc=0 supply_start={vdd}
+.param vac=1 iac=0 aid_ohms=1meg line_dc=0 supply_start={vdd} calibrating=0
+.param t_release=300n t0=310n
+.param period={calibrating ? 160n : 200n}
+.param top_end={calibrating ? 20n : 60n}
+.param reset_fall={calibrating ? 30n : 120n}
+.param dummy_rise={calibrating ? 30n : 120n}
+.param connect_rise={calibrating ? 40n : 130n}
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
 * ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
@@ -31,22 +37,26 @@ vinn_source vinn_s 0 0.6
 rvinn vinn_s vinn 50
 
 * CONTROL LINES
-* AC: amplification phase. Transient: conversions of 20 cycles from the end of the supply ramp,
-* every line in its normal pattern with D1 = 16 and a zero input.
-vsample sample_s 0 pulse(0 {vdd*line_dc} 200n 100p 100p 59.9n 200n)
+* AC: amplification phase. Transient: the controller holds every line idle and preset high through
+* the supply ramp until t_release. From the next clock edge (t0) the lines follow either normal
+* conversions of 20 cycles (a preloaded word) or calibration frames of 16 cycles, with D1 = 16 and a
+* zero input.
+vsample sample_s 0 pulse(0 {vdd*line_dc*(1-calibrating)} {t0} 100p 100p 59.9n {period})
 rsample sample_s sample 50
-vsample_top sample_top_s 0 pulse(0 {vdd*line_dc} 200n 100p 100p 59.9n 200n)
+vsample_top sample_top_s 0 pulse({vdd*line_dc} 0 {t0+top_end} 100p 100p {period-top_end-0.1n} {period})
 rsample_top sample_top_s sample_top 50
-vrefresh refresh_s 0 pulse(0 {vdd*line_dc} 200n 100p 100p 59.9n 200n)
+vrefresh refresh_s 0 pulse({vdd*line_dc} 0 {t0+top_end} 100p 100p {period-top_end-0.1n} {period})
 rrefresh refresh_s refresh 50
-vreset reset_s 0 pulse({vdd*line_dc} 0 320n 100p 100p 59.9n 200n)
+vreset reset_s 0 pulse({vdd*line_dc} 0 {t0+reset_fall} 100p 100p 59.9n {period})
 rreset reset_s reset 50
-vdummy_step dummy_step_s 0 pulse({vdd*(1-line_dc)} {vdd} 320n 100p 100p 79.9n 200n)
+vdummy_step dummy_step_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+dummy_rise} 100p 100p {period-dummy_rise-0.1n} {period})
 rdummy_step dummy_step_s dummy_step 50
-vconnect connect_s 0 pulse({vdd*(1-line_dc)} {vdd} 330n 100p 100p 49.9n 200n)
+vconnect connect_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+connect_rise} 100p 100p 49.9n {period})
 rconnect connect_s connect 50
-vtrack track_s 0 pulse({vdd*(1-line_dc)} {vdd} 330n 100p 100p 39.9n 200n)
+vtrack track_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+connect_rise} 100p 100p 39.9n {period})
 rtrack track_s track 50
+vpreset preset_s 0 pwl(0 0 200n {vdd*line_dc} {t_release} {vdd*line_dc} {t_release+100p} 0)
+rpreset preset_s preset 50
 vhigh high_s 0 {vdd}
 rhigh high_s high 50
 vlow low_s 0 0
@@ -55,7 +65,7 @@ rlow low_s low 50
 * BLOCKS
 xcoarse vinp vinn vrefp vrefn vcm topp topn sample sample_top high low low low low dummy_step vdd 0 coarse_dac
 xamp topp topn outp outn cmctl_amp cmbias ibias reset connect vdd 0 residue_amp
-xcmfb outp outn cmctl_fb vocm cmbias refresh 0 vdd 0 cmfb
+xcmfb outp outn cmctl_fb vocm cmbias refresh preset vdd 0 cmfb
 xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
 xcomparator topn topp finep finen high low low decision vdd 0 comparator
 
@@ -120,27 +130,35 @@ echo "cm_bw_mhz = $&cm_bw_mhz"
 echo "cm_dc_gain_db = $&cm_dc_gain_db"
 destroy all
 
-* start-up from a 200 ns supply ramp with empty capacitors, 8 conversions
+* preset start with a preloaded word: first amplification and the seventeenth
 alterparam vac = 0
 alterparam iac = 0
 alterparam aid_ohms = 1e18
 alterparam supply_start = 0
 alterparam line_dc = 1
+alterparam calibrating = 0
 reset
 save v(outp) v(outn) v(vocm)
-tran 50p 1.8u uic
+tran 0.2n 3.69u uic
 let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
-meas tran cm0 find cm_error at=365n
-meas tran cm1 find cm_error at=565n
-meas tran cm2 find cm_error at=765n
-meas tran cm3 find cm_error at=965n
-meas tran cm4 find cm_error at=1165n
-meas tran cm5 find cm_error at=1365n
-meas tran cm6 find cm_error at=1565n
-meas tran cm7 find cm_error at=1765n
-let cm_error_first_mv = cm0
-let cm_error_mv = cm7
-echo "cm_error_first_mv = $&cm_error_first_mv"
-echo "cm_error_mv = $&cm_error_mv"
+meas tran cm_first find cm_error at=480n
+meas tran cm_last find cm_error at=3680n
+let cm_first_preload_mv = abs(cm_first)
+let cm_settled_mv = abs(cm_last)
+set first_preload_text = "$&cm_first_preload_mv"
+set settled_text = "$&cm_settled_mv"
+destroy all
+
+* preset start into the first calibration frame
+alterparam calibrating = 1
+reset
+save v(outp) v(outn) v(vocm)
+tran 0.2n 400n uic
+let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
+meas tran cm_first find cm_error at=390n
+let cm_first_calibration_mv = abs(cm_first)
+echo "cm_first_preload_mv = $first_preload_text"
+echo "cm_first_calibration_mv = $&cm_first_calibration_mv"
+echo "cm_settled_mv = $settled_text"
 .endc
 .end
