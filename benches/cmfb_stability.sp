@@ -139,7 +139,7 @@ alterparam line_dc = 1
 alterparam calibrating = 0
 reset
 save v(outp) v(outn) v(vocm)
-tran 0.2n 3.69u uic
+tran 0.5n 3.69u uic
 let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
 meas tran cm_first find cm_error at=480n
 meas tran cm_last find cm_error at=3680n
@@ -153,7 +153,7 @@ destroy all
 alterparam calibrating = 1
 reset
 save v(outp) v(outn) v(vocm)
-tran 0.2n 400n uic
+tran 0.5n 400n uic
 let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
 meas tran cm_first find cm_error at=390n
 let cm_first_calibration_mv = abs(cm_first)

@@ -66,7 +66,7 @@ xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p
 * above the main loop's at ff_hot.
 xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbp1 foldrpu refp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbp2 foldspu foldp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbp2 foldspu senseup tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbp3 mirbp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbp4 boostpp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -75,7 +75,7 @@ xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56
 xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbn2 foldsnu foldn tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbn2 foldsnu senseun tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbn3 mirbn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbn4 boostpn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
@@ -83,12 +83,28 @@ xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p p
 xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 
+* BOOSTER COMPENSATION
+* The second pole of each booster loop lies near 250 MHz. These capacitors bring the boosters'
+* unity-gain frequency down towards 80 MHz, still four times the main loop's, for 60 degrees.
+xcbpp boostpp vss cap_cmim w=10u l=10u
+xcbpn boostpn vss cap_cmim w=10u l=10u
+xcbnp boostnp vss cap_cmim w=12.9u l=12.9u
+xcbnn boostnn vss cap_cmim w=12.9u l=12.9u
+
+* BOOSTER SENSE RESISTORS
+* About 20 ohm of silicided poly in each sense line. They cost nothing at the booster gates and give
+* the booster bench a place to break each booster loop.
+xrsenseup foldp senseup vss rsil w=1u l=2u
+xrsenseun foldn senseun vss rsil w=1u l=2u
+xrsenselp srcp senselp vss rsil w=1u l=2u
+xrsenseln srcn senseln vss rsil w=1u l=2u
+
 * NMOS CASCODE BOOSTERS
 * Folded stages: a PMOS pair takes srcp and refn near 0.12 V directly, and NMOS cascodes on vcn fold
 * its current up to a PMOS mirror whose output sits at the cascode gate level near 0.55 V.
 xmcp0 tailcp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcp1 foldrp refn tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcp2 foldsp srcp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcp2 foldsp senselp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcp3 mircp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcp4 boostnp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcp5 mircp vcn foldrp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
@@ -97,7 +113,7 @@ xmcp7 foldrp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p
 xmcp8 foldsp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 xmcn0 tailcn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcn1 foldrn refn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcn2 foldsn srcn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcn2 foldsn senseln tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcn3 mircn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcn4 boostnn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcn5 mircn vcn foldrn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
