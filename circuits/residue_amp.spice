@@ -67,8 +67,10 @@ xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p
 xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbp1 foldrpu refp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbp2 foldspu senseup tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbp3 mirbp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmbp4 boostpp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp3 mirbp vcn mircbp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp4 boostpp vcn mirobp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp9 mircbp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmbp10 mirobp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
@@ -76,8 +78,10 @@ xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56
 xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbn2 foldsnu senseun tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbn3 mirbn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmbn4 boostpn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn3 mirbn vcn mircbn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn4 boostpn vcn mirobn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn9 mircbn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmbn10 mirobn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
@@ -105,8 +109,10 @@ xrsenseln srcn senseln vss rsil w=1u l=2u
 xmcp0 tailcp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcp1 foldrp refn tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcp2 foldsp senselp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcp3 mircp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmcp4 boostnp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp3 mircp vcp mirccp vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp4 boostnp vcp mirocp vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp9 mirccp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcp10 mirocp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcp5 mircp vcn foldrp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcp6 boostnp vcn foldsp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcp7 foldrp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
@@ -114,8 +120,10 @@ xmcp8 foldsp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p
 xmcn0 tailcn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcn1 foldrn refn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcn2 foldsn senseln tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcn3 mircn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmcn4 boostnn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn3 mircn vcp mirccn vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn4 boostnn vcp mirocn vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn9 mirccn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcn10 mirocn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn5 mircn vcn foldrn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcn6 boostnn vcn foldsn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcn7 foldrn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
