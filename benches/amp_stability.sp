@@ -113,7 +113,7 @@ foreach swing 0 0.6 -0.6
   op
   let out_dc = v(outp) - v(outn)
   set out_dc_text = "$&out_dc"
-  ac dec 20 10k 10g
+  ac dec 10 10k 10g
   set voltage_plot = $curplot
   let tv = -(v(outp) - v(outn))/(v(xamp.fbp) - v(xamp.fbn))
   let open_db = db((v(outp) - v(outn))/(v(topp) - v(topn)))
@@ -121,7 +121,7 @@ foreach swing 0 0.6 -0.6
   alterparam iac = 1
   reset
   save v(outp) v(outn) v(xamp.fbp) v(xamp.fbn) i(vprobep) i(vproben)
-  ac dec 20 10k 10g
+  ac dec 10 10k 10g
   let shunt = (i(vproben) - i(vprobep))/2
   let ti = (1 - shunt)/shunt
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
