@@ -11,7 +11,8 @@
 * fine DAC, CMFB, Cf and junctions; 50 um2 per side keeps the pair's own offset near 0.55 mV sigma
 xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
 xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
-* 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold
+* 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold. Drawn as 38
+* fingers, so that one finger is the replica's tail.
 xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
 
 * FOLDING CURRENT SOURCES
@@ -21,7 +22,8 @@ xm4 foldn vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38 as=81.6p ad=77.52p ps=493
 
 * CASCODES
 * Each gate is driven by its own booster, which holds the source on the replica's level.
-* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA
+* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA; 19 fingers like every replicated
+* device
 xm5 outp boostpp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
 xm6 outn boostpn foldn vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
 * gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv)
@@ -40,7 +42,8 @@ xmb1 vbp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.6
 * 20 uA pmos unit, gm/ID 15.5 at L 0.5u (data/gmid/pmos_tt.csv)
 xmb2 vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 * Starved diodes bias the replica's cascodes and the boosters' folded branches. They set refp and
-* refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot.
+* refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot. The nmos diode
+* doubles as the cascode bias of the boosters' mirrors.
 xmb4 vcp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmb5 vcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
@@ -61,7 +64,8 @@ xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p
 
 * PMOS CASCODE BOOSTERS
 * Folded stages: an NMOS pair takes foldp and refp near vdd less 0.13 V, and PMOS cascodes on vcp
-* fold its current down to an NMOS mirror whose output sits at the cascode gate level near 0.45 V.
+* fold its current down to a cascoded NMOS mirror whose output sits at the cascode gate level near
+* 0.45 V.
 * 20 uA a side in the pair and 10 uA in each folded branch put the booster's unity-gain frequency
 * above the main loop's at ff_hot.
 xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
@@ -105,7 +109,7 @@ xrsenseln srcn senseln vss rsil w=1u l=2u
 
 * NMOS CASCODE BOOSTERS
 * Folded stages: a PMOS pair takes srcp and refn near 0.12 V directly, and NMOS cascodes on vcn fold
-* its current up to a PMOS mirror whose output sits at the cascode gate level near 0.55 V.
+* its current up to a cascoded PMOS mirror whose output sits at the cascode gate level near 0.5 V.
 xmcp0 tailcp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcp1 foldrp refn tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcp2 foldsp senselp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
