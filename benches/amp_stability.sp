@@ -81,7 +81,9 @@ rholdn holdn vcm_n {aid_ohms}
 
 * OUTPUT SWING
 * A small DC offset on the hold path moves the outputs by about ten times its value, so the loop
-* gain is also read with the outputs near 0.53 plus and minus 0.3 V per side.
+* gain is also read with the outputs near 0.53 plus and minus 0.3 V per side. One polarity puts one
+* output at each edge of the swing; the other polarity only swaps the sides and gave the same
+* figures, so it is not run.
 bswingp vcm_p 0 v=v(vcm)-{swing}/20
 bswingn vcm_n 0 v=v(vcm)+{swing}/20
 lfeedp topp feedp 1g
@@ -104,7 +106,7 @@ iinjectn 0 outn dc 0 ac {iac} 180
 set num_threads=1
 let worst_loop_db = 1000
 let worst_open_db = 1000
-foreach swing 0 0.6 -0.6
+foreach swing 0 0.6
   alterparam swing = $swing
   alterparam vac = 1
   alterparam iac = 0
