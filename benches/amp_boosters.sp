@@ -75,10 +75,14 @@ xwcmctl cmctl 0 cparasitic c=4f
 * weak feedback path that holds the outputs at the offset, and cmctl at the level where the refreshed
 * sense capacitors hold the common mode at vocm.
 lholdp topp holdp 1g
-rholdp holdp vcm {aid_ohms}
+rholdp holdp vcm_p {aid_ohms}
 lholdn topn holdn 1g
-rholdn holdn vcm {aid_ohms}
+rholdn holdn vcm_n {aid_ohms}
 
+* The hold path runs through the same unity followers as in amp_stability, whose operating point
+* converges at ss_cold where a direct tie to vcm did not.
+bholdp vcm_p 0 v=v(vcm)
+bholdn vcm_n 0 v=v(vcm)
 lfeedp topp feedp 1g
 rfeedp feedp outp {10*aid_ohms}
 lfeedn topn feedn 1g

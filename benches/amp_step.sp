@@ -1,6 +1,6 @@
 Residue amplifier step from reset into amplification
 
-.param vdiff=0.07
+.param vdiff=0.064
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
 * ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
@@ -25,8 +25,9 @@ ribias ibias 0 1meg
 cibias ibias 0 1p
 
 * INPUT
-* 70 mV at D1 = 16 leaves a residue of 45 mV. The closed-loop gain is 13.3 to 14.2 rather than 16,
-* so this gives an output step of at least 0.6 V at every corner.
+* 64 mV at D1 = 16 leaves a residue of 39 mV. The closed-loop gain is 15.4 to 15.5 rather than 16,
+* so this gives an output step of at least 0.6 V at every corner. A larger step puts the outputs
+* beyond 0.53 plus or minus 0.3 V per side, where the cascodes leave saturation at ss_hot.
 vinp_source vinp_s 0 {0.6+vdiff/2}
 rvinp vinp_s vinp 50
 vinn_source vinn_s 0 {0.6-vdiff/2}
