@@ -103,12 +103,8 @@ ac lin 2 10meg 37meg
 let supply_gain = abs(v(outp) - v(outn))
 let rejection = db(ac1.signal_gain/supply_gain)
 let gain_db = db(ac1.signal_gain)
-* the sweep holds exactly the two frequencies, 10 MHz then 37 MHz
-let psrr_db = rejection[0]
-let psrr37_db = rejection[1]
-let signal_gain_db = gain_db[0]
-echo "psrr_db = $&psrr_db"
-echo "psrr37_db = $&psrr37_db"
-echo "signal_gain_db = $&signal_gain_db"
+meas ac psrr_db find rejection at=10meg
+meas ac psrr37_db find rejection at=37meg
+meas ac signal_gain_db find gain_db at=10meg
 .endc
 .end
