@@ -93,13 +93,13 @@ laid aid_r cmctl 1g
 .control
 set num_threads=1
 save v(outp) v(outn)
-ac lin 2 10meg 37meg
+ac dec 10 1meg 100meg
 let signal_gain = abs(v(outp) - v(outn))*32
 alterparam signal_ac = 0
 alterparam supply_ac = 1
 reset
 save v(outp) v(outn)
-ac lin 2 10meg 37meg
+ac dec 10 1meg 100meg
 let supply_gain = abs(v(outp) - v(outn))
 let rejection = db(ac1.signal_gain/supply_gain)
 let gain_db = db(ac1.signal_gain)
