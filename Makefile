@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/timber_twostep.toml
 CORNER ?= tt
 
-.PHONY: all check test test-python signoff converter gmid ripple-words clean
+.PHONY: all check test test-python signoff converter gmid ripple-words layout clean
 
 all: cosim
 
@@ -32,6 +32,15 @@ gmid:
 # preloaded gain words of supply_ripple, from calibrate_dc at every corner
 ripple-words: all
 	$(PYTHON) -m timber_twostep.ripple_words --config $(CONFIG) --out benches/ripple_words.inc
+
+# drawn blocks, from the kit's PCells
+PYTHON_EXE ?= $(PYTHON)
+LAYOUTS := residue_amp cmfb
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/rows.py
+	$(PYTHON_EXE) layout/$*.py $@
 
 clean:
 	rm -rf build spec
