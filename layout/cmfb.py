@@ -1,0 +1,50 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rows import Block, channel, item, open_channel, row, write  # noqa: E402
+
+PORTS = "outp outn cmctl vocm cmbias refresh preset vdd vss".split()
+SWAP = dict(outp="outn", outn="outp", rap="ran", ran="rap", rbp="rbn", rbn="rbp")
+TRACKS = "vdd refresh_t refresh_b outp outn rap ran vocm rbp rbn cmctl cmbias refresh preset vss".split()
+
+
+def nmos(name, d, g, s, w, l, ng=1):
+    return item("nmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
+
+
+def pmos(name, d, g, s, w, l, ng=1):
+    return item("pmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
+
+
+def cap(name, top, bottom, side):
+    return item("cap", name, {"t": top, "b": bottom}, side=side)
+
+
+block = Block("cmfb", SWAP)
+open_channel(block, TRACKS)
+
+# NMOS ROW
+row(block, "n",
+    pairs=[nmos("xs5", "rbp", "refresh_b", "cmctl", 0.5, 0.13),
+           nmos("xs11", "rbp", "refresh_t", "cmbias", 0.5, 0.13),
+           nmos("xs1", "rap", "refresh_b", "outp", 1, 0.3),
+           nmos("xs7", "rap", "refresh_t", "vocm", 1, 0.3),
+           cap("xcrp", "rbp", "rap", 4.47),
+           cap("xcsp", "cmctl", "outp", 6.32)],
+    left=[nmos("xd1", "refresh_b", "refresh", "vss", 1, 0.13),
+          nmos("xd3", "refresh_t", "refresh_b", "vss", 1, 0.13),
+          item("tie", "tie", {"rail": "vss"})],
+    right=[item("tie", "tie", {"rail": "vss"})])
+
+# PMOS ROW
+row(block, "p",
+    pairs=[pmos("xs2", "rap", "refresh_t", "outp", 2, 0.3),
+           pmos("xs8", "rap", "refresh_b", "vocm", 2, 0.3)],
+    left=[pmos("xd2", "refresh_b", "refresh", "vdd", 2, 0.13),
+          pmos("xd4", "refresh_t", "refresh_b", "vdd", 2, 0.13),
+          item("tie", "tie", {"rail": "vdd"})],
+    right=[item("tie", "tie", {"rail": "vdd"})])
+
+channel(block, TRACKS, PORTS)
+write(block, sys.argv[1] if len(sys.argv) > 1 else "build/gds/cmfb.gds")
