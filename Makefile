@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/timber_twostep.toml
 CORNER ?= tt
 
-.PHONY: all check test test-python signoff converter gmid ripple-words layout clean
+.PHONY: all check test test-python signoff converter gmid ripple-words layout pictures clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/rows.py
 	$(PYTHON_EXE) layout/$*.py $@
+
+# datasheet pictures of the drawn blocks
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/residue_amp.gds doc/layout_residue_amp.png 1400
+	$(PYTHON_EXE) layout/picture.py build/gds/cmfb.gds doc/layout_cmfb.png 1000
 
 clean:
 	rm -rf build spec
