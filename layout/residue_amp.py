@@ -7,8 +7,10 @@ from rows import Block, channel, item, open_channel, row, write  # noqa: E402
 PORTS = "topp topn outp outn cmctl cmbias ibias reset connect vdd vss".split()
 SWAP = dict(topp="topn", topn="topp", outp="outn", outn="outp", foldp="foldn", foldn="foldp",
             srcp="srcn", srcn="srcp", fbp="fbn", fbn="fbp")
-TRACKS = """vdd vbp vcp foldp foldn outp outn fbp fbn reset_b connect_b cmbias
-            connect_t reset_t srcp srcn vcn cmctl tail topp topn ibias replica reset connect vss""".split()
+# Tracks from the nmos row up. The summing nodes sit against the nmos row with vss between them,
+# and every output and fold track has quiet neighbours only.
+TRACKS = """topp vss topn ibias tail replica cmctl srcp srcn fbp fbn reset_t connect_t reset connect
+            reset_b connect_b cmbias outp vdd outn vcn foldp vbp foldn vcp""".split()
 
 
 def nmos(name, d, g, s, w, l, ng=1):

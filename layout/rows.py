@@ -17,7 +17,7 @@ LABEL = (50, 25)
 # PITCHES
 SLOT = 1.2  # stub pitch of one row; the other row sits half a pitch over
 WIRE = 0.3  # stub and track width
-TRACK = 0.6  # track pitch in the channel
+TRACK = 0.8  # track pitch in the channel
 BAR = {"s": -0.65, "d": -1.35}  # source and drain bars under the device
 GATE = 0.48  # gate bar centre above the channel end
 EDGE = 2.8  # from the channel end of a row to its outermost pin metal
