@@ -6,7 +6,8 @@ from rows import Block, channel, item, open_channel, row, write  # noqa: E402
 
 PORTS = "outp outn cmctl vocm cmbias refresh preset vdd vss".split()
 SWAP = dict(outp="outn", outn="outp", rap="ran", ran="rap", rbp="rbn", rbn="rbp")
-TRACKS = "vdd refresh_t refresh_b outp outn rap ran vocm rbp rbn cmctl cmbias refresh preset vss".split()
+# Tracks from the nmos row up; the outputs sit between quiet tracks, away from the refresh lines.
+TRACKS = "refresh_t refresh_b refresh vdd outp vocm outn cmbias rap ran rbp rbn cmctl vss preset".split()
 
 
 def nmos(name, d, g, s, w, l, ng=1):

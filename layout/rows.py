@@ -183,6 +183,8 @@ def place(block, side, item, lo, mirror):
 
 
 def item(kind, name, nets, **size):
+    if kind in ("nmos", "pmos"):
+        size["w"] = round(snap(size["w"] / size["ng"]) * size["ng"], 4)  # fingers on the 5 nm grid
     found = {"kind": kind, "name": name, "nets": nets, **size}
     if kind == "cap":
         found["span"] = span_of(size["side"] + 1.8, 2)
