@@ -239,7 +239,7 @@ def row(block, side, center=(), pairs=(), left=(), right=()):
     tap = block.pcell("ptap1" if side == "n" else "ntap1", {"w": f"{hi - lo - 1.0:g}u", "l": "1u"})
     block.top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(lo + 0.5, block.rail[side] - 0.5)))
     y = block.rail[side]
-    block.box(METAL[2], lo + 0.8, y - 0.2, hi - 0.8, y + 0.2)
+    block.box(METAL[2], lo + 0.15, y - 0.2, hi - 0.15, y + 0.2)
     x = lo + 1.2
     while x < hi - 1.2:
         block.via(1, x, y)
@@ -254,34 +254,38 @@ def open_channel(block, nets):
     block.origin["p"] = block.origin["n"] + 2 * (EDGE + 1.1) + (len(nets) - 1) * TRACK
 
 
-def channel(block, nets, ports):
-    """One Metal4 track for each net between the rows, reached by Metal3 stubs from the pins."""
+def channel(block, tracks, ports):
+    """Metal4 tracks between the rows, reached by Metal3 stubs from the pins. Nets joined by / share a track."""
     base = block.origin["n"] + EDGE + 1.1
     used = {net for _, _, net, _, _ in block.stubs}
-    missing = used - set(nets)
+    missing = used - {net for track in tracks for net in track.split("/")}
     assert not missing, f"no track for {sorted(missing)}"
     taken = {}
     for x, y, net, side, via2 in block.stubs:
         key = round(x, 3)
         assert key not in taken, f"two stubs at x = {x}: {taken[key]} and {net}"
         taken[key] = net
-    for index, net in enumerate(nets):
+    for index, track in enumerate(tracks):
         y = base + index * TRACK
-        stubs = [stub for stub in block.stubs if stub[2] == net]
-        xs = [stub[0] for stub in stubs] or [0.0]
-        left, right = min(xs) - 0.15, max(xs) + 0.15
-        if right - left < 0.6:
-            left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
-        block.box(METAL[4], left, y - WIRE / 2, right, y + WIRE / 2)
-        for x, start, _, side, via2 in stubs:
-            end = y + (0.15 if side == "n" else -0.15)
-            start += -0.15 if side == "n" else 0.15
-            block.box(METAL[3], x - WIRE / 2, start, x + WIRE / 2, end)
-            block.via(3, x, y)
-            if via2:
-                block.via(2, x, start + (0.15 if side == "n" else -0.15))
-        if net in ports:
-            block.top.shapes(block.layout.layer(*LABEL)).insert(db.DText(net, db.DTrans((left + right) / 2, y)))
+        spans = []
+        for net in track.split("/"):
+            stubs = [stub for stub in block.stubs if stub[2] == net]
+            xs = [stub[0] for stub in stubs] or [0.0]
+            left, right = min(xs) - 0.15, max(xs) + 0.15
+            if right - left < 0.6:
+                left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+            assert all(right + 0.3 <= a or b + 0.3 <= left for a, b in spans), f"{track} overlap"
+            spans.append((left, right))
+            block.box(METAL[4], left, y - WIRE / 2, right, y + WIRE / 2)
+            for x, start, _, side, via2 in stubs:
+                end = y + (0.15 if side == "n" else -0.15)
+                start += -0.15 if side == "n" else 0.15
+                block.box(METAL[3], x - WIRE / 2, start, x + WIRE / 2, end)
+                block.via(3, x, y)
+                if via2:
+                    block.via(2, x, start + (0.15 if side == "n" else -0.15))
+            if net in ports:
+                block.top.shapes(block.layout.layer(*LABEL)).insert(db.DText(net, db.DTrans((left + right) / 2, y)))
 
 
 def write(block, path):
