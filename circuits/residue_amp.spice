@@ -12,7 +12,7 @@
 xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
 xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
 * 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold
-xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=28 as=38.25p ad=35.7p ps=235.2u pd=219.5u
+xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
 
 * FOLDING CURRENT SOURCES
 * 19 units of xmb2 (380 uA), gm/ID 15.5 at L 0.5u, 0.83 uA/um (data/gmid/pmos_tt.csv)
@@ -20,17 +20,18 @@ xm3 foldp vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38 as=81.6p ad=77.52p ps=493
 xm4 foldn vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38 as=81.6p ad=77.52p ps=493.6u pd=468.9u
 
 * CASCODES
+* Each gate is driven by its own booster, which holds the source on the replica's level.
 * gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA
-xm5 outp vcp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
-xm6 outn vcp foldn vdd sg13_lv_pmos w=120u l=0.3u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xm5 outp boostpp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
+xm6 outn boostpn foldn vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
 * gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv)
-xm7 outp vcn srcp vss sg13_lv_nmos w=54u l=0.5u ng=6 as=12.24p ad=9.18p ps=74.72u pd=56.04u
-xm8 outn vcn srcn vss sg13_lv_nmos w=54u l=0.5u ng=6 as=12.24p ad=9.18p ps=74.72u pd=56.04u
+xm7 outp boostnp srcp vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
+xm8 outn boostnn srcn vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
 
 * OUTPUT SINKS
 * gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv); cmctl sets their current
-xm9 srcp cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=6 as=12.24p ad=9.18p ps=74.72u pd=56.04u
-xm10 srcn cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=6 as=12.24p ad=9.18p ps=74.72u pd=56.04u
+xm9 srcp cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
+xm10 srcn cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
 
 * BIAS
 * diode for the 20 uA ibias, gm/ID 16 at L 0.5u, 2.67 uA/um (data/gmid/nmos_tt.csv)
@@ -38,21 +39,71 @@ xmb0 ibias ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15
 xmb1 vbp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * 20 uA pmos unit, gm/ID 15.5 at L 0.5u (data/gmid/pmos_tt.csv)
 xmb2 vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
-* Starved diodes (13 and 11 uA/um, gm/ID below 10) put the cascode gates one saturation voltage
-* beyond the cascode's own gate-source voltage: 0.15 to 0.18 V across xm3 and 0.13 to 0.15 V
-* across xm9 at every corner.
+* Starved diodes bias the replica's cascodes and the boosters' folded branches. They set refp and
+* refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot.
 xmb4 vcp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmb3 vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmb5 vcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 xmb6 vcn vcn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
-* CMBIAS REPLICA
-* Output branch at a tenth of its current. Its gate voltage is the cmctl level that balances the
-* branch, which the CMFB takes as its reference. The pmos unit sees 0.5 V more than xm3 and the
-* tail is not replicated, so the common mode settles within 16 mV of vocm rather than on it.
-xmr1 cmbias vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmr2 cmbias vcn replica vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmr3 replica cmbias vss vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+* REPLICA BRANCH
+* One output branch at 1/19, with the half tail taken out through its own input pair at the summing
+* nodes. Its fold node (refp) and sink drain (refn) are the targets the boosters hold foldp and srcp
+* on, so every main device sees the replica's voltages and cmbias is the sink gate level that
+* balances the branch.
+xmr3 refp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
+xmr1 refp topp rtail vss sg13_lv_nmos w=2.63u l=0.5u ng=1 as=0.894p ad=0.894p ps=6.04u pd=6.04u
+xmr2 refp topn rtail vss sg13_lv_nmos w=2.63u l=0.5u ng=1 as=0.894p ad=0.894p ps=6.04u pd=6.04u
+xmr0 rtail ibias vss vss sg13_lv_nmos w=5.526u l=0.5u ng=1 as=1.879p ad=1.879p ps=11.73u pd=11.73u
+xmr5 cmbias vcp refp vdd sg13_lv_pmos w=6.316u l=0.3u ng=1 as=2.147p ad=2.147p ps=13.31u pd=13.31u
+xmr7 cmbias vcn refn vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p ps=6.364u pd=6.364u
+xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p ps=6.364u pd=6.364u
+
+* PMOS CASCODE BOOSTERS
+* Folded stages: an NMOS pair takes foldp and refp near vdd less 0.13 V, and PMOS cascodes on vcp
+* fold its current down to an NMOS mirror whose output sits at the cascode gate level near 0.45 V.
+* 20 uA a side in the pair and 10 uA in each folded branch put the booster's unity-gain frequency
+* above the main loop's at ff_hot.
+xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
+xmbp1 foldrpu refp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbp2 foldspu foldp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbp3 mirbp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp4 boostpp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
+xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbn2 foldsnu foldn tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbn3 mirbn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn4 boostpn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+
+* NMOS CASCODE BOOSTERS
+* Folded stages: a PMOS pair takes srcp and refn near 0.12 V directly, and NMOS cascodes on vcn fold
+* its current up to a PMOS mirror whose output sits at the cascode gate level near 0.55 V.
+xmcp0 tailcp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
+xmcp1 foldrp refn tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcp2 foldsp srcp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcp3 mircp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp4 boostnp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp5 mircp vcn foldrp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmcp6 boostnp vcn foldsp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmcp7 foldrp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcp8 foldsp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcn0 tailcn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
+xmcn1 foldrn refn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcn2 foldsn srcn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcn3 mircn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn4 boostnn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn5 mircn vcn foldrn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmcn6 boostnn vcn foldsn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmcn7 foldrn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcn8 foldsn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 
 * FEEDBACK CAPACITORS
 * 2 Cu1 per side, the coarse array's own unit, so the gain of 16 is a unit ratio
