@@ -5,12 +5,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rows import Block, channel, item, open_channel, row, write  # noqa: E402
 
 PORTS = "topp topn outp outn cmctl cmbias ibias reset connect vdd vss".split()
-SWAP = dict(topp="topn", topn="topp", outp="outn", outn="outp", foldp="foldn", foldn="foldp",
-            srcp="srcn", srcn="srcp", fbp="fbn", fbn="fbp")
+SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boostpp="boostpn", boostnp="boostnn",
+            tailbp="tailbn", foldrpu="foldrnu", foldspu="foldsnu", mirbp="mirbn", tailcp="tailcn", foldrp="foldrn",
+            foldsp="foldsn", mircp="mircn")
+SWAP.update({value: key for key, value in SWAP.items()})
+
 # Tracks from the nmos row up. The summing nodes sit against the nmos row with vss between them,
-# and every output and fold track has quiet neighbours only.
-TRACKS = """topp vss topn ibias tail replica cmctl srcp srcn fbp fbn reset_t connect_t reset connect
-            reset_b connect_b cmbias outp vdd outn vcn foldp vbp foldn vcp""".split()
+# and every output and fold track has quiet neighbours only. Nets of one half share a track with
+# their mirror image.
+TRACKS = """topp vss topn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
+            mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b cmbias
+            outp vdd outn vcn foldp vbp foldn vcp refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
+            tailbp/tailbn boostpp/boostpn""".split()
 
 
 def nmos(name, d, g, s, w, l, ng=1):
@@ -35,9 +41,19 @@ pair_a = nmos("xm1", "foldp", "topp", "tail", 50, 0.5, 5)
 pair_b = nmos("xm2", "foldn", "topn", "tail", 50, 0.5, 5)
 row(block, "n",
     center=[dummy, pair_a, pair_b, pair_b, pair_a, dummy],
-    pairs=[nmos("xm0", "tail", "ibias", "vss", 105, 0.5, 14),
-           nmos("xm7", "outp", "vcn", "srcp", 54, 0.5, 6),
-           nmos("xm9", "srcp", "cmctl", "vss", 54, 0.5, 6),
+    pairs=[nmos("xm0", "tail", "ibias", "vss", 105, 0.5, 19),
+           nmos("xmr1", "refp", "topp", "rtail", 2.63, 0.5),
+           nmos("xm7", "outp", "boostnp", "srcp", 54, 0.5, 19),
+           nmos("xm9", "srcp", "cmctl", "vss", 54, 0.5, 19),
+           nmos("xmcp6", "boostnp", "vcn", "foldsp", 5.4, 0.5),
+           nmos("xmcp8", "foldsp", "ibias", "vss", 11.25, 0.5),
+           nmos("xmcp7", "foldrp", "ibias", "vss", 11.25, 0.5),
+           nmos("xmcp5", "mircp", "vcn", "foldrp", 5.4, 0.5),
+           nmos("xmbp4", "boostpp", "mirbp", "vss", 5.4, 1),
+           nmos("xmbp3", "mirbp", "mirbp", "vss", 5.4, 1),
+           nmos("xmbp1", "foldrpu", "refp", "tailbp", 20, 0.5, 2),
+           nmos("xmbp2", "foldspu", "foldp", "tailbp", 20, 0.5, 2),
+           nmos("xmbp0", "tailbp", "ibias", "vss", 15, 0.5, 2),
            nmos("xms7", "outp", "connect_t", "fbp", 10, 0.3),
            nmos("xms1", "fbp", "reset_t", "topp", 1, 0.5),
            cap("xcfp1", "topp", "fbp", 5.16),
@@ -47,8 +63,9 @@ row(block, "n",
           nmos("xmb1", "vbp", "ibias", "vss", 7.5, 0.5),
           nmos("xmb4", "vcp", "ibias", "vss", 7.5, 0.5),
           nmos("xmb6", "vcn", "vcn", "vss", 1.8, 0.3),
-          nmos("xmr2", "cmbias", "vcn", "replica", 5.4, 0.5),
-          nmos("xmr3", "replica", "cmbias", "vss", 5.4, 0.5)],
+          nmos("xmr0", "rtail", "ibias", "vss", 5.526, 0.5),
+          nmos("xmr7", "cmbias", "vcn", "refn", 2.842, 0.5),
+          nmos("xmr9", "refn", "cmbias", "vss", 2.842, 0.5)],
     right=[nmos("xms5", "outp", "reset_t", "outn", 5, 0.3),
            nmos("xmd1", "reset_b", "reset", "vss", 1, 0.13),
            nmos("xmd3", "reset_t", "reset_b", "vss", 2, 0.13),
@@ -59,15 +76,25 @@ row(block, "n",
 # PMOS ROW
 row(block, "p",
     center=[pmos("xms6", "outp", "reset_b", "outn", 10, 0.3)],
-    pairs=[pmos("xm5", "outp", "vcp", "foldp", 120, 0.3, 12),
+    pairs=[pmos("xm5", "outp", "boostpp", "foldp", 120, 0.3, 19),
            pmos("xm3", "foldp", "vbp", "vdd", 456, 0.5, 38),
+           pmos("xmcp4", "boostnp", "mircp", "vdd", 8, 1),
+           pmos("xmcp3", "mircp", "mircp", "vdd", 8, 1),
+           pmos("xmcp2", "foldsp", "srcp", "tailcp", 20, 0.5, 2),
+           pmos("xmcp1", "foldrp", "refn", "tailcp", 20, 0.5, 2),
+           pmos("xmcp0", "tailcp", "vbp", "vdd", 48, 0.5, 4),
+           pmos("xmbp6", "boostpp", "vcp", "foldspu", 12, 0.3, 2),
+           pmos("xmbp5", "mirbp", "vcp", "foldrpu", 12, 0.3, 2),
+           pmos("xmbp8", "foldspu", "vbp", "vdd", 36, 0.5, 4),
+           pmos("xmbp7", "foldrpu", "vbp", "vdd", 36, 0.5, 4),
            pmos("xms8", "outp", "connect_b", "fbp", 20, 0.3, 2),
            pmos("xms2", "fbp", "reset_b", "topp", 2, 0.5)],
     left=[item("tie", "tie", {"rail": "vdd"}),
           pmos("xmb2", "vbp", "vbp", "vdd", 24, 0.5, 2),
-          pmos("xmb3", "vcp", "vcp", "vdd", 1.5, 0.2),
+          pmos("xmb3", "vcp", "vcp", "vdd", 2.5, 0.2),
           pmos("xmb5", "vcn", "vbp", "vdd", 24, 0.5, 2),
-          pmos("xmr1", "cmbias", "vbp", "vdd", 12, 0.5)],
+          pmos("xmr3", "refp", "vbp", "vdd", 24, 0.5, 2),
+          pmos("xmr5", "cmbias", "vcp", "refp", 6.316, 0.3)],
     right=[pmos("xmd2", "reset_b", "reset", "vdd", 2, 0.13),
            pmos("xmd4", "reset_t", "reset_b", "vdd", 4, 0.13),
            pmos("xmd6", "connect_b", "connect", "vdd", 2, 0.13),
