@@ -70,11 +70,13 @@ def mos(block, kind, w, l, ng, span):
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(offset, 0)))
 
     # source and drain strips down to their bars
-    strips = sorted({(a + b) / 2 for a, _, b, top in block.shapes(device, METAL[1]) if top > 0.01})
-    for index, x in enumerate(strips):
+    strips = {}
+    for a, bottom, b, top in block.shapes(device, METAL[1]):
+        strips[(a + b) / 2] = min(bottom, strips.get((a + b) / 2, bottom))
+    for index, (x, bottom) in enumerate(sorted(strips.items())):
         x += offset
         y = BAR["s" if index % 2 == 0 else "d"]
-        block.box(METAL[1], x - 0.08, y, x + 0.08, 0.0, cell)
+        block.box(METAL[1], x - 0.08, y, x + 0.08, bottom + 0.1, cell)
         block.box(METAL[1], x - 0.145, y - 0.145, x + 0.145, y + 0.145, cell)
         block.via(1, x, y, cell)
 
