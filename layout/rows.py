@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -32,7 +33,6 @@ class Block:
         self.stubs = []  # (x, y, net, side, via2)
         self.origin = {"n": 0.0, "p": 0.0}
         self.rail = {}
-        self.items = {"n": [], "p": []}
 
     def box(self, layer, x0, y0, x1, y1, cell=None):
         cell = cell or self.top
@@ -65,7 +65,7 @@ def mos(block, kind, w, l, ng, span):
     cell = block.layout.create_cell(f"{kind}_{w:g}_{l:g}_{ng}_{span:g}".replace(".", "p"))
     device = block.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
     finger = round(w / ng, 3)
-    width = device.dbbox().width() if kind == "nmos" else device.dbbox().width() - 0.62
+    width = device.dbbox().width() if kind == "nmos" else device.dbbox().width() - 0.62  # pmos cells carry their NWell
     offset = snap((span - width) / 2)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(offset, 0)))
 
@@ -129,9 +129,8 @@ def cmim(block, side, span, slots):
 # ROWS
 def slots(side, lo, hi):
     phase = 0.0 if side == "n" else SLOT / 2
-    first = int((lo + 0.3 - phase) // SLOT) + 1
     found = []
-    x = phase + first * SLOT
+    x = phase + math.ceil((lo + 0.3 - phase) / SLOT - 1e-9) * SLOT
     while x <= hi - 0.3 + 1e-9:
         if x >= lo + 0.3 - 1e-9:
             found.append(round(x, 3))
@@ -210,7 +209,6 @@ def height(entry):
 def row(block, side, center=(), pairs=(), left=(), right=()):
     """Lay out a row from its centre outwards: the centre as listed, pairs mirrored with their nets swapped, then singles."""
     entries = [*center, *pairs, *left, *right]
-    block.items[side] = entries
     depth = max(height(entry) for entry in entries)
     if side == "n":
         block.rail[side] = block.origin[side] - depth - 1.0
