@@ -11,11 +11,11 @@ SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boo
 SWAP.update({value: key for key, value in SWAP.items()})
 
 # Tracks from the nmos row up. The summing nodes sit against the nmos row with vss between them,
-# and every output and fold track has quiet neighbours only. Nets of one half share a track with
-# their mirror image.
+# and every output and fold track has two quiet neighbours that run the whole width. Nets of one
+# half share a track with their mirror image.
 TRACKS = """topp vss topn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
             mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b cmbias
-            outp vdd outn vcn foldp vbp foldn vcp refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
+            vcp outp vdd outn vcn foldp vbp foldn refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
             tailbp/tailbn boostpp/boostpn""".split()
 
 
@@ -35,12 +35,13 @@ block = Block("residue_amp", SWAP)
 open_channel(block, TRACKS)
 
 # NMOS ROW
-# Input pair split in halves as D A B B A D about the axis; the dummies are shorted to vss.
+# Input pair split in halves as D A B B A D about the axis, with the output short on the axis; the
+# dummies are shorted to vss.
 dummy = nmos("dummy", "vss", "vss", "vss", 20, 0.5, 2)
 pair_a = nmos("xm1", "foldp", "topp", "tail", 50, 0.5, 5)
 pair_b = nmos("xm2", "foldn", "topn", "tail", 50, 0.5, 5)
 row(block, "n",
-    center=[dummy, pair_a, pair_b, pair_b, pair_a, dummy],
+    center=[dummy, pair_a, pair_b, nmos("xms5", "outp", "reset_t", "outn", 5, 0.3), pair_b, pair_a, dummy],
     pairs=[nmos("xm0", "tail", "ibias", "vss", 105, 0.5, 19),
            nmos("xmr1", "refp", "topp", "rtail", 2.63, 0.5),
            nmos("xm7", "outp", "boostnp", "srcp", 54, 0.5, 19),
@@ -66,8 +67,7 @@ row(block, "n",
           nmos("xmr0", "rtail", "ibias", "vss", 5.526, 0.5),
           nmos("xmr7", "cmbias", "vcn", "refn", 2.842, 0.5),
           nmos("xmr9", "refn", "cmbias", "vss", 2.842, 0.5)],
-    right=[nmos("xms5", "outp", "reset_t", "outn", 5, 0.3),
-           nmos("xmd1", "reset_b", "reset", "vss", 1, 0.13),
+    right=[nmos("xmd1", "reset_b", "reset", "vss", 1, 0.13),
            nmos("xmd3", "reset_t", "reset_b", "vss", 2, 0.13),
            nmos("xmd5", "connect_b", "connect", "vss", 1, 0.13),
            nmos("xmd7", "connect_t", "connect_b", "vss", 2, 0.13),
