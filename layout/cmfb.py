@@ -6,9 +6,12 @@ from rows import Block, channel, item, open_channel, row, write  # noqa: E402
 
 PORTS = "outp outn cmctl vocm cmbias refresh preset vdd vss".split()
 SWAP = dict(outp="outn", outn="outp", rap="ran", ran="rap", rbp="rbn", rbn="rbp")
-# Tracks from the nmos row up; the outputs sit between quiet tracks, away from the refresh lines.
-TRACKS = """refresh_t refresh_b refresh preset_t preset_b preset vdd outp vocm outn cmbias rap ran rbp rbn
-            cmctl vss""".split()
+# Tracks from the nmos row up. The sensed and refreshed nets stay against the nmos row, and
+# refresh_t runs two tracks above them to balance the coupling that their own switches give them to
+# refresh_b. A net coupling of 1 fF from the refresh lines onto a refresh plate moves the settled
+# common mode by about 17 mV.
+TRACKS = """cmctl rbn rbp cmbias refresh_t vss rap ran vocm outp vdd outn refresh preset preset_t preset_b
+            refresh_b""".split()
 
 
 def nmos(name, d, g, s, w, l, ng=1):
