@@ -37,12 +37,13 @@ xs17 rbn refresh_b rbn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p
 
 * PRESET SWITCHES
 * While the controller is in reset, cmctl is held on cmbias and both outputs on vocm, so the sense
-* capacitors start with the charge of the balanced loop.
+* capacitors start with the charge of the balanced loop. The output gates are wide because the
+* amplifier's common-mode current imbalance flows through them, about 6 uA before the loop runs.
 xs13 cmctl preset_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs18 outp preset_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs19 outp preset_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs20 outn preset_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs21 outn preset_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs18 outp preset_t vocm vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xs19 outp preset_b vocm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xs20 outn preset_t vocm vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xs21 outn preset_b vocm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
 * DRIVERS
 xd1 refresh_b refresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,7 +11,8 @@
 * fine DAC, CMFB, Cf and junctions; 50 um2 per side keeps the pair's own offset near 0.55 mV sigma
 xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
 xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
-* 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold
+* 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold. Drawn as 38
+* fingers, so that one finger is the replica's tail.
 xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
 
 * FOLDING CURRENT SOURCES
@@ -21,7 +22,8 @@ xm4 foldn vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38 as=81.6p ad=77.52p ps=493
 
 * CASCODES
 * Each gate is driven by its own booster, which holds the source on the replica's level.
-* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA
+* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA; 19 fingers like every replicated
+* device
 xm5 outp boostpp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
 xm6 outn boostpn foldn vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
 * gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv)
@@ -40,7 +42,8 @@ xmb1 vbp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.6
 * 20 uA pmos unit, gm/ID 15.5 at L 0.5u (data/gmid/pmos_tt.csv)
 xmb2 vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 * Starved diodes bias the replica's cascodes and the boosters' folded branches. They set refp and
-* refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot.
+* refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot. The nmos diode
+* doubles as the cascode bias of the boosters' mirrors.
 xmb4 vcp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmb5 vcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
@@ -61,45 +64,70 @@ xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p
 
 * PMOS CASCODE BOOSTERS
 * Folded stages: an NMOS pair takes foldp and refp near vdd less 0.13 V, and PMOS cascodes on vcp
-* fold its current down to an NMOS mirror whose output sits at the cascode gate level near 0.45 V.
+* fold its current down to a cascoded NMOS mirror whose output sits at the cascode gate level near
+* 0.45 V.
 * 20 uA a side in the pair and 10 uA in each folded branch put the booster's unity-gain frequency
 * above the main loop's at ff_hot.
 xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbp1 foldrpu refp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbp2 foldspu foldp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbp3 mirbp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmbp4 boostpp mirbp vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp2 foldspu senseup tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbp3 mirbp vcn mircbp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp4 boostpp vcn mirobp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp9 mircbp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmbp10 mirobp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbn2 foldsnu foldn tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmbn3 mirbn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmbn4 boostpn mirbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn2 foldsnu senseun tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmbn3 mirbn vcn mircbn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn4 boostpn vcn mirobn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbn9 mircbn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xmbn10 mirobn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
 
+* BOOSTER COMPENSATION
+* The second pole of each booster loop lies near 250 MHz. These capacitors bring the boosters'
+* unity-gain frequency down towards 80 MHz, still four times the main loop's, for 60 degrees.
+xcbpp boostpp vss cap_cmim w=10u l=10u
+xcbpn boostpn vss cap_cmim w=10u l=10u
+xcbnp boostnp vss cap_cmim w=12.9u l=12.9u
+xcbnn boostnn vss cap_cmim w=12.9u l=12.9u
+
+* BOOSTER SENSE RESISTORS
+* About 20 ohm of silicided poly in each sense line. They cost nothing at the booster gates and give
+* the booster bench a place to break each booster loop.
+xrsenseup foldp senseup vss rsil w=1u l=2u
+xrsenseun foldn senseun vss rsil w=1u l=2u
+xrsenselp srcp senselp vss rsil w=1u l=2u
+xrsenseln srcn senseln vss rsil w=1u l=2u
+
 * NMOS CASCODE BOOSTERS
 * Folded stages: a PMOS pair takes srcp and refn near 0.12 V directly, and NMOS cascodes on vcn fold
-* its current up to a PMOS mirror whose output sits at the cascode gate level near 0.55 V.
+* its current up to a cascoded PMOS mirror whose output sits at the cascode gate level near 0.5 V.
 xmcp0 tailcp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcp1 foldrp refn tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcp2 foldsp srcp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcp3 mircp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmcp4 boostnp mircp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp2 foldsp senselp tailcp vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcp3 mircp vcp mirccp vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp4 boostnp vcp mirocp vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcp9 mirccp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcp10 mirocp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcp5 mircp vcn foldrp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcp6 boostnp vcn foldsp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcp7 foldrp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 xmcp8 foldsp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 xmcn0 tailcn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcn1 foldrn refn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcn2 foldsn srcn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xmcn3 mircn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmcn4 boostnn mircn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn2 foldsn senseln tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcn3 mircn vcp mirccn vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn4 boostnn vcp mirocn vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcn9 mirccn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcn10 mirocn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn5 mircn vcn foldrn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcn6 boostnn vcn foldsn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcn7 foldrn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
