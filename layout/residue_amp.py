@@ -7,7 +7,8 @@ from rows import Block, channel, item, open_channel, row, write  # noqa: E402
 PORTS = "topp topn outp outn cmctl cmbias ibias reset connect vdd vss".split()
 SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boostpp="boostpn", boostnp="boostnn",
             tailbp="tailbn", foldrpu="foldrnu", foldspu="foldsnu", mirbp="mirbn", tailcp="tailcn", foldrp="foldrn",
-            foldsp="foldsn", mircp="mircn")
+            foldsp="foldsn", mircp="mircn", senseup="senseun", senselp="senseln", mircbp="mircbn", mirobp="mirobn",
+            mirccp="mirccn", mirocp="mirocn")
 SWAP.update({value: key for key, value in SWAP.items()})
 
 # Tracks from the nmos row up. The summing nodes sit against the nmos row with vss between them,
@@ -16,7 +17,8 @@ SWAP.update({value: key for key, value in SWAP.items()})
 TRACKS = """topp vss topn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
             mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b cmbias
             vcp outp vdd outn vcn foldp vbp foldn refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
-            tailbp/tailbn boostpp/boostpn""".split()
+            tailbp/tailbn boostpp/boostpn senseup/senseun senselp/senseln mircbp/mircbn mirobp/mirobn
+            mirccp/mirccn mirocp/mirocn""".split()
 
 
 def nmos(name, d, g, s, w, l, ng=1):
@@ -50,10 +52,14 @@ row(block, "n",
            nmos("xmcp8", "foldsp", "ibias", "vss", 11.25, 0.5),
            nmos("xmcp7", "foldrp", "ibias", "vss", 11.25, 0.5),
            nmos("xmcp5", "mircp", "vcn", "foldrp", 5.4, 0.5),
-           nmos("xmbp4", "boostpp", "mirbp", "vss", 5.4, 1),
-           nmos("xmbp3", "mirbp", "mirbp", "vss", 5.4, 1),
+           nmos("xmbp4", "boostpp", "vcn", "mirobp", 5.4, 0.5),
+           nmos("xmbp10", "mirobp", "mirbp", "vss", 2.7, 0.5),
+           nmos("xmbp9", "mircbp", "mirbp", "vss", 2.7, 0.5),
+           nmos("xmbp3", "mirbp", "vcn", "mircbp", 5.4, 0.5),
            nmos("xmbp1", "foldrpu", "refp", "tailbp", 20, 0.5, 2),
-           nmos("xmbp2", "foldspu", "foldp", "tailbp", 20, 0.5, 2),
+           nmos("xmbp2", "foldspu", "senseup", "tailbp", 20, 0.5, 2),
+           item("res", "xrsenseup", {"a": "foldp", "b": "senseup"}, w=1, l=2),
+           item("res", "xrsenselp", {"a": "srcp", "b": "senselp"}, w=1, l=2),
            nmos("xmbp0", "tailbp", "ibias", "vss", 15, 0.5, 2),
            nmos("xms7", "outp", "connect_t", "fbp", 10, 0.3),
            nmos("xms1", "fbp", "reset_t", "topp", 1, 0.5),
@@ -78,9 +84,11 @@ row(block, "p",
     center=[pmos("xms6", "outp", "reset_b", "outn", 10, 0.3)],
     pairs=[pmos("xm5", "outp", "boostpp", "foldp", 120, 0.3, 19),
            pmos("xm3", "foldp", "vbp", "vdd", 456, 0.5, 38),
-           pmos("xmcp4", "boostnp", "mircp", "vdd", 8, 1),
-           pmos("xmcp3", "mircp", "mircp", "vdd", 8, 1),
-           pmos("xmcp2", "foldsp", "srcp", "tailcp", 20, 0.5, 2),
+           pmos("xmcp4", "boostnp", "vcp", "mirocp", 8, 0.5),
+           pmos("xmcp10", "mirocp", "mircp", "vdd", 4, 0.5),
+           pmos("xmcp9", "mirccp", "mircp", "vdd", 4, 0.5),
+           pmos("xmcp3", "mircp", "vcp", "mirccp", 8, 0.5),
+           pmos("xmcp2", "foldsp", "senselp", "tailcp", 20, 0.5, 2),
            pmos("xmcp1", "foldrp", "refn", "tailcp", 20, 0.5, 2),
            pmos("xmcp0", "tailcp", "vbp", "vdd", 48, 0.5, 4),
            pmos("xmbp6", "boostpp", "vcp", "foldspu", 12, 0.3, 2),
@@ -88,7 +96,9 @@ row(block, "p",
            pmos("xmbp8", "foldspu", "vbp", "vdd", 36, 0.5, 4),
            pmos("xmbp7", "foldrpu", "vbp", "vdd", 36, 0.5, 4),
            pmos("xms8", "outp", "connect_b", "fbp", 20, 0.3, 2),
-           pmos("xms2", "fbp", "reset_b", "topp", 2, 0.5)],
+           pmos("xms2", "fbp", "reset_b", "topp", 2, 0.5),
+           cap("xcbpp", "boostpp", "vss", 10),
+           cap("xcbnp", "boostnp", "vss", 12.9)],
     left=[item("tie", "tie", {"rail": "vdd"}),
           pmos("xmb2", "vbp", "vbp", "vdd", 24, 0.5, 2),
           pmos("xmb3", "vcp", "vcp", "vdd", 2.5, 0.2),

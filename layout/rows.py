@@ -102,6 +102,25 @@ def mos(block, kind, w, l, ng, span):
     return cell, {"s": BAR["s"], "d": BAR["d"], "g": top}
 
 
+def rsil(block, w, l, span):
+    """A silicided poly resistor standing on its first end, with both ends brought down to the bars."""
+    cell = block.layout.create_cell(f"rsil_{w:g}_{l:g}_{span:g}".replace(".", "p"))
+    device = block.pcell("rsil", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    offset, lift = snap((span - w) / 2), 0.9
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(offset, lift)))
+    x, side = offset + w / 2, offset + w + 0.4
+
+    # first end straight down, second end down beside the body
+    block.box(METAL[1], x - 0.145, BAR["s"] - 0.145, x + 0.145, lift - 0.1, cell)
+    block.via(1, x, BAR["s"], cell)
+    block.box(METAL[1], offset + 0.02, lift + l + 0.07, side + 0.145, lift + l + 0.33, cell)
+    block.box(METAL[1], side - 0.145, BAR["d"] - 0.145, side + 0.145, lift + l + 0.33, cell)
+    block.via(1, side, BAR["d"], cell)
+    for y in (BAR["s"], BAR["d"]):
+        block.box(METAL[2], 0.15, y - WIRE / 2, span - 0.15, y + WIRE / 2, cell)
+    return cell, {"a": BAR["s"], "b": BAR["d"]}
+
+
 def cmim(block, side, span, slots):
     """A MIM capacitor whose plates come down to two stacks on the channel side, at the local x of two slots."""
     cell = block.layout.create_cell(f"cmim_{side:g}_{slots[0]:g}_{slots[1]:g}".replace(".", "p").replace("-", "m"))
@@ -174,8 +193,11 @@ def place(block, side, item, lo, mirror):
         cell = None
         block.stubs.append((transform(choices[0], 0)[0], block.rail[side], nets["rail"], side, True))
     else:
-        cell, pins = mos(block, kind, item["w"], item["l"], item["ng"], span)
-        terms = [term for term in ("s", "g", "d") if term in nets]
+        if kind == "res":
+            cell, pins = rsil(block, item["w"], item["l"], span)
+        else:
+            cell, pins = mos(block, kind, item["w"], item["l"], item["ng"], span)
+        terms = [term for term in ("s", "g", "d", "a", "b") if term in nets]
         picks = [choices[round(i * (len(choices) - 1) / max(1, len(terms) - 1))] for i in range(len(terms))]
         for term, x in zip(terms, picks):
             block.stubs.append((*transform(x, pins[term]), nets[term], side, True))
@@ -191,6 +213,8 @@ def item(kind, name, nets, **size):
         found["span"] = span_of(size["side"] + 1.8, 2)
     elif kind == "tie":
         found["span"] = 1.8
+    elif kind == "res":
+        found["span"] = span_of(size["w"] + 0.8, 2)
     else:
         pitch = size["l"] + 0.38
         found["span"] = span_of(size["ng"] * pitch + 0.3, len(nets))
@@ -203,6 +227,8 @@ def height(entry):
         return entry["side"] + 1.2
     if entry["kind"] == "tie":
         return 0.0
+    if entry["kind"] == "res":
+        return entry["l"] + 1.5
     return entry["w"] / entry["ng"] + GATE + 0.18
 
 
