@@ -4,9 +4,9 @@ CONFIG := signoff/timber_twostep.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all check test test-python signoff converter gmid ripple-words crossings mismatch clean
+.PHONY: all check test test-python signoff converter gmid ripple-words crossings mismatch layout pictures clean
 
-all: cosim
+all: cosim layout
 
 include rtl/rtl.mk
 
@@ -42,6 +42,20 @@ crossings: all
 mismatch: all
 	@status=0; $(SIGNOFF) sim -j 3 --out build/mismatch $(CONFIG) calibrate_dc --corner tt --samples 2 || status=$$?; \
 	for log in build/mismatch/spec/calibrate_dc/*/post.log; do echo "== $$log"; cat $$log; done; exit $$status
+
+# drawn blocks, from the kit's PCells
+PYTHON_EXE ?= $(PYTHON)
+LAYOUTS := residue_amp cmfb
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/rows.py
+	$(PYTHON_EXE) layout/$*.py $@
+
+# datasheet pictures of the drawn blocks
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/residue_amp.gds doc/layout_residue_amp.png 1400
+	$(PYTHON_EXE) layout/picture.py build/gds/cmfb.gds doc/layout_cmfb.png 1000
 
 clean:
 	rm -rf build spec

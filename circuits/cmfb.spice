@@ -55,10 +55,4 @@ xd6 preset_b preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 xd7 preset_t preset_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd8 preset_t preset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* WIRE LOADS
-xwrap rap vss cparasitic c=2f
-xwran ran vss cparasitic c=2f
-xwrbp rbp vss cparasitic c=2f
-xwrbn rbn vss cparasitic c=2f
-xwvocm vocm vss cparasitic c=5f
 .ends

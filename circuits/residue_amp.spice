@@ -168,17 +168,4 @@ xmd6 connect_b connect vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 xmd7 connect_t connect_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmd8 connect_t connect_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-xwfoldp foldp vss cparasitic c=6f
-xwfoldn foldn vss cparasitic c=6f
-xwtail tail vss cparasitic c=4f
-xwoutp outp vss cparasitic c=8f
-xwoutn outn vss cparasitic c=8f
-xwfbp fbp vss cparasitic c=4f $ Cf bottom plate and strap
-xwfbn fbn vss cparasitic c=4f
-xwvbp vbp vss cparasitic c=10f
-xwvcp vcp vss cparasitic c=10f
-xwvcn vcn vss cparasitic c=10f
-xwcmbias cmbias vss cparasitic c=6f
-xwcmctl cmctl vss cparasitic c=6f
 .ends
