@@ -1,4 +1,4 @@
-Common-mode loop gain of the residue amplifier and its CMFB, and CMFB start from a preset
+Common-mode loop gain of the residue amplifier and its CMFB
 
 .param vac=1 iac=0 aid_ohms=1meg line_dc=0 supply_start={vdd} calibrating=0
 .param t_release=300n t0=310n
@@ -128,37 +128,5 @@ let cm_bw_mhz = f_unity/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "cm_bw_mhz = $&cm_bw_mhz"
 echo "cm_dc_gain_db = $&cm_dc_gain_db"
-destroy all
-
-* preset start with a preloaded word: first amplification and the seventeenth
-alterparam vac = 0
-alterparam iac = 0
-alterparam aid_ohms = 1e18
-alterparam supply_start = 0
-alterparam line_dc = 1
-alterparam calibrating = 0
-reset
-save v(outp) v(outn) v(vocm)
-tran 0.5n 3.69u uic
-let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
-meas tran cm_first find cm_error at=480n
-meas tran cm_last find cm_error at=3680n
-let cm_first_preload_mv = abs(cm_first)
-let cm_settled_mv = abs(cm_last)
-set first_preload_text = "$&cm_first_preload_mv"
-set settled_text = "$&cm_settled_mv"
-destroy all
-
-* preset start into the first calibration frame
-alterparam calibrating = 1
-reset
-save v(outp) v(outn) v(vocm)
-tran 0.5n 400n uic
-let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
-meas tran cm_first find cm_error at=390n
-let cm_first_calibration_mv = abs(cm_first)
-echo "cm_first_preload_mv = $first_preload_text"
-echo "cm_first_calibration_mv = $&cm_first_calibration_mv"
-echo "cm_settled_mv = $settled_text"
 .endc
 .end

@@ -1,0 +1,129 @@
+CMFB start from a preset: common-mode error of the residue amplifier after reset release
+
+.param vac=0 iac=0 aid_ohms=1e18 line_dc=1 supply_start=0 calibrating=0
+.param t_release=300n t0=310n
+.param period={calibrating ? 160n : 200n}
+.param top_end={calibrating ? 20n : 60n}
+.param reset_fall={calibrating ? 30n : 120n}
+.param dummy_rise={calibrating ? 30n : 120n}
+.param connect_rise={calibrating ? 40n : 130n}
+
+* Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
+* ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
+.options rshunt=1e12
+
+* SUPPLIES AND REFERENCES
+vsupply supply 0 pwl(0 {supply_start} 200n {vdd})
+rsupply supply supply_r 0.5
+lsupply supply_r vdd 1n
+vrefp_source refp_s 0 1.0
+rrefp refp_s refp_r 1
+lrefp refp_r vrefp 1n
+vrefn_source refn_s 0 0.2
+rrefn refn_s refn_r 1
+lrefn refn_r vrefn 1n
+vcm_source vcm_s 0 0.6
+rvcm vcm_s vcm 50
+vocm_source vocm_s 0 0.53
+rvocm vocm_s vocm 50
+ibias_source 0 ibias 20u
+ribias ibias 0 1meg
+cibias ibias 0 1p
+
+* INPUT
+vinp_source vinp_s 0 0.6
+rvinp vinp_s vinp 50
+vinn_source vinn_s 0 0.6
+rvinn vinn_s vinn 50
+
+* CONTROL LINES
+* The controller holds every line idle and preset high through
+* the supply ramp until t_release. From the next clock edge (t0) the lines follow either normal
+* conversions of 20 cycles (a preloaded word) or calibration frames of 16 cycles, with D1 = 16 and a
+* zero input.
+vsample sample_s 0 pulse(0 {vdd*line_dc*(1-calibrating)} {t0} 100p 100p 59.9n {period})
+rsample sample_s sample 50
+vsample_top sample_top_s 0 pulse({vdd*line_dc} 0 {t0+top_end} 100p 100p {period-top_end-0.1n} {period})
+rsample_top sample_top_s sample_top 50
+vrefresh refresh_s 0 pulse({vdd*line_dc} 0 {t0+top_end} 100p 100p {period-top_end-0.1n} {period})
+rrefresh refresh_s refresh 50
+vreset reset_s 0 pulse({vdd*line_dc} 0 {t0+reset_fall} 100p 100p 59.9n {period})
+rreset reset_s reset 50
+vdummy_step dummy_step_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+dummy_rise} 100p 100p {period-dummy_rise-0.1n} {period})
+rdummy_step dummy_step_s dummy_step 50
+vconnect connect_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+connect_rise} 100p 100p 49.9n {period})
+rconnect connect_s connect 50
+vtrack track_s 0 pulse({vdd*(1-line_dc)} {vdd} {t0+connect_rise} 100p 100p 39.9n {period})
+rtrack track_s track 50
+vpreset preset_s 0 pwl(0 0 200n {vdd*line_dc} {t_release} {vdd*line_dc} {t_release+100p} 0)
+rpreset preset_s preset 50
+vhigh high_s 0 {vdd}
+rhigh high_s high 50
+vlow low_s 0 0
+rlow low_s low 50
+
+* BLOCKS
+xcoarse vinp vinn vrefp vrefn vcm topp topn sample sample_top high low low low low dummy_step vdd 0 coarse_dac
+xamp topp topn outp outn cmctl_amp cmbias ibias reset connect vdd 0 residue_amp
+xcmfb outp outn cmctl_fb vocm cmbias refresh preset vdd 0 cmfb
+xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
+xcomparator topn topp finep finen high low low decision vdd 0 comparator
+
+* ROUTING BETWEEN BLOCKS
+xwtopp topp 0 cparasitic c=12f
+xwtopn topn 0 cparasitic c=12f
+xwoutp outp 0 cparasitic c=10f
+xwoutn outn 0 cparasitic c=10f
+xwfinep finep 0 cparasitic c=6f
+xwfinen finen 0 cparasitic c=6f
+xwcmctl cmctl_amp 0 cparasitic c=4f
+
+* OPERATING POINT OF THE FLOATING NODES
+* The summing nodes and cmctl hold charge in the amplification phase and have no DC path. Each gets
+* one through a 1 GH inductor, open at every frequency analysed: the summing nodes near vcm with a
+* weak feedback path that holds the outputs at the offset, and cmctl at the level where the refreshed
+* sense capacitors hold the common mode at vocm.
+lholdp topp holdp 1g
+rholdp holdp vcm {aid_ohms}
+lholdn topn holdn 1g
+rholdn holdn vcm {aid_ohms}
+lfeedp topp feedp 1g
+rfeedp feedp outp {10*aid_ohms}
+lfeedn topn feedn 1g
+rfeedn feedn outn {10*aid_ohms}
+baid aid 0 v=v(cmbias)+0.5*v(outp)+0.5*v(outn)-v(vocm)
+raid aid aid_r {aid_ohms/1e6}
+laid aid_r cmctl_amp 1g
+
+* LOOP PROBE
+* Middlebrook probe on cmctl between the CMFB and the sink gates
+vprobe cmctl_amp cmctl_fb dc 0 ac {vac}
+iinject 0 cmctl_fb dc 0 ac {iac}
+
+.control
+set num_threads=1
+* preset start with a preloaded word: first amplification and the seventeenth
+save v(outp) v(outn) v(vocm)
+tran 0.5n 3.69u uic
+let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
+meas tran cm_first find cm_error at=480n
+meas tran cm_last find cm_error at=3680n
+let cm_first_preload_mv = abs(cm_first)
+let cm_settled_mv = abs(cm_last)
+set first_preload_text = "$&cm_first_preload_mv"
+set settled_text = "$&cm_settled_mv"
+destroy all
+
+* preset start into the first calibration frame
+alterparam calibrating = 1
+reset
+save v(outp) v(outn) v(vocm)
+tran 0.5n 400n uic
+let cm_error = 1000*(0.5*v(outp) + 0.5*v(outn) - v(vocm))
+meas tran cm_first find cm_error at=390n
+let cm_first_calibration_mv = abs(cm_first)
+echo "cm_first_preload_mv = $first_preload_text"
+echo "cm_first_calibration_mv = $&cm_first_calibration_mv"
+echo "cm_settled_mv = $settled_text"
+.endc
+.end
