@@ -237,3 +237,93 @@ Valid data before the CMFB has converged
    conversions. The controller should also hold ``valid`` low for those eight
    conversions after a preload, and that change is listed in
    ``signoff/pending``.
+
+Offset referred to the converter input
+   With the series select switches and a 30 um2 coarse pair the offset sigma
+   was 1.058 mV at the gates over an attenuation of 0.718, 1.47 mV at the
+   input. A 60 um2 pair gave 1.031 mV over 0.692, 1.491 mV, still above the
+   1.45 mV line. A sensitivity run put 0.2 mV at the gates per mV of latch
+   threshold difference and nothing from the switches, yet a larger latch
+   (6 um by 0.6 um) raised the sigma to 1.066 mV and the mean to -2.4 mV, and
+   was taken back. Less gate load from the amplifier's input pair on the
+   summing nodes is the next step.
+
+Comparator hysteresis of 0.6 mV
+   A ramp that starts with the previous decisions low finds the threshold
+   0.6 mV lower than a ramp from above. The comparator without select switches
+   does the same, precharging the pair drains with PMOS alone left 0.5 mV, and
+   the supply's 1 nH moves the rising threshold by 0.2 mV. The cause is not
+   isolated. The offset benches always ramp upward, so their figures include
+   it.
+
+Isolation bench windows too narrow
+   With ramps of plus or minus 6 mV, the select switch driven from the wrong
+   phase moved the threshold out of the window, and the bench printed no
+   figure. A ladder to plus or minus 300 mV followed by a fine ramp across
+   the bracket measures any shift.
+
+Replica offset from narrow fingers
+   A replica branch at 1/19 built from single fingers of other widths (5.53 um
+   tail, 2.84 um sinks) balanced 42 mV away from the main branch, and the
+   outputs sat 39 mV low at ss_hot, from the narrow-width threshold shift of
+   the kit's models. Every replicated device now has 19 fingers (the tail 38)
+   of the replica's own width.
+
+Level-shifted boosters near triode
+   Follower and five-transistor boosters left the lower booster's pair near
+   triode, with a booster gain of 10 to 20 and a loop gain of 28 dB at plus or
+   minus 0.3 V per side. Folded boosters that take the sense nodes directly
+   replaced them, and cascoded booster mirrors raised the open-loop gain at
+   the edges of the swing from 64.7 to 72.6 dB at ss_hot.
+
+Slow boosters
+   At 10 uA a side the boosters cut the loop bandwidth at ff_hot to 6 MHz, with
+   a plateau in the loop gain from 10 to 30 MHz. Twice the current restored
+   21 MHz.
+
+Settling tail after the boosters
+   A 0.6 V step settles in 49.5 ns at ss_hot and 40.19 ns at ff_hot. The
+   waveforms of ``amp_step`` at ss_hot show the upper booster's output pulled
+   160 mV down at connect and back over about 40 ns, while the output
+   overshoots by 3 % and follows it. The coarse DAC's rails and the output
+   common mode stay flat. Faster boosters (64 to 60 ns in an earlier trial)
+   and smaller booster compensation capacitors (49.5 to 45.9 ns) help only a
+   little. The row stays open.
+
+Booster loop measurement
+   Injecting at the sense node with the main loop closed, and Blackman's
+   formula with the booster killed by a short of its folding node, gave
+   figures that did not agree, because the main loop acts on the fold node
+   and the short changes the booster's output impedance. A 20 ohm rsil
+   resistor in each sense line lets ``amp_boosters`` break the loop with a
+   current across it.
+
+Weak output preset
+   With 1 um and 2 um preset gates the outputs sat 26 mV off ``vocm`` during
+   reset, because the gates carry the amplifier's common-mode current
+   imbalance, and the first amplification was 28.4 mV off. Wide gates give
+   -5.5 mV in reset and -9.7 mV at the first amplification at ss_hot.
+
+Operating point at ss_cold in the amplifier benches
+   The -0.6 V swing point of ``amp_stability`` and the first hold path of
+   ``amp_boosters`` found no operating point at ss_cold. One swing polarity,
+   which puts one output at each edge, and the same hold path in both benches
+   fixed it. ``amp_psrr`` still loses 3 of its 10 seeds at ss_cold.
+
+First DRC of the amplifier
+   Capacitor pin stacks beside the MIM left TopMetal1 and Metal5 tabs past the
+   plate (MIM.e, TM1.b, M5.b), and a 20 um single-finger switch left P+
+   diffusion 21 um from the ntap (LU.a). The stacks now sit inside the plate,
+   and the switch is drawn as two 10 um fingers, which LVS merges.
+
+Coupling in the drawn amplifier and CMFB
+   The first amplifier layout carried 785 fF of wiring, and ``connect_b`` ran
+   unshielded beside ``outp`` for about 150 um (9.7 fF against 1.0 fF on
+   ``outn``). Quiet full-width neighbours, a wider track pitch and the output
+   short on the axis of symmetry brought the outputs to 72.0 and 69.5 fF. In
+   the CMFB the first track order gave 32.25 mV of settled common-mode error
+   on the extracted netlist against 1.73 mV on the schematic, from 3.5 fF and
+   4.6 fF of ``cmctl`` to the two refresh lines. Moving ``cmctl`` and the
+   refresh plates beside the nmos row and ``refresh_t`` two tracks away gave
+   5.74 mV, and 6.62 mV once the preset switches were widened. About ten
+   other track orders did not balance both plates.

@@ -109,3 +109,84 @@ whether it exists in the project now.
      - Levels interleaved 15, 16, 16, 15, 15, 16, 16, 15.
      - Controller testbench order check (exists); ``calibrate_dc`` from a cold
        start at every corner (exists).
+
+Review of the first converter
+-----------------------------
+
+The first converter was run whole in CI and the waveforms of ``calibrate_dc``
+at tt were read. The plan was revised, and the revision was reviewed against the
+specification, the plan and the first converter's netlists and notes. The
+faults below come from both steps. States are from the schematic unless the
+row says extracted, and the runs are listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR14
+     - The comparator's unselected fine pair moved the latch's threshold by
+       more than 9.5 mV, so an input 8.5 LSB above a coarse threshold was
+       decided one code low after calibration.
+     - serious
+     - Series select switches between each pair and the latch, opened for
+       the unselected pair; the fine DAC holds its final code until the
+       next tracking phase.
+     - ``comparator_isolation`` at every corner with 3 seeds, row
+       ``comparator_isolation`` (met, below its 0.06 to 0.37 mV resolution);
+       ``calibrate_dc`` row ``coarse_misses`` (none at tt);
+       ``comparator_speed`` rerun (1.11 to 2.20 ns); planted fault
+       ``comparator_select_phase`` (caught, 4.93 mV at tt).
+   * - DR15
+     - The folded cascode gave 46 to 50 dB, and the gain drooped by 5.35 %
+       at plus or minus 0.6 V at ss_hot.
+     - serious
+     - Gain-boosted cascodes, at least 67 dB over 0.53 plus or minus 0.3 V
+       per side.
+     - ``amp_stability`` row ``amp_loop_gain`` (45.7 to 61.5 dB, met; open
+       loop 72.6 to 88.6 dB at the swing's edges); ``amp_range`` (0.07 to
+       0.53 %, met); ``amp_boosters`` row ``amp_booster_margin`` (66.2 to
+       70.0 degrees, met). ``amp_settling`` at ss_hot and ff_hot and
+       ``amp_psrr_37mhz`` are missed since the boosters were added, pending.
+   * - DR16
+     - The CMFB settled about 29 mV off ``vocm`` and needed eight
+       conversions from a cold start.
+     - serious
+     - Replica of the tail and fold node, charge-cancelling dummies on
+       ``cmctl`` and the refresh plates, preset in reset.
+     - ``cmfb_startup`` rows ``cmfb_first_preload``,
+       ``cmfb_first_calibration`` and ``cmfb_settled`` (met at tt and
+       ss_hot, missed at ss_cold and, for the settled error, at ff_hot and on
+       the extracted CMFB at ss_hot, pending); ``supply_ripple`` keeps its
+       warm-up conversions until then.
+   * - DR17
+     - The coarse error table was referred at an attenuation of 0.84, but the
+       summing nodes measured 0.65, so it added up to 13.65 mV.
+     - serious
+     - Every line referred through the measured attenuation, comparator
+       sigma at most 1.45 mV at the input.
+     - ``comparator_offset`` prints the attenuation (0.692) and row
+       ``comparator_offset_input_sigma`` (1.491 mV over 20 seeds, missed,
+       pending).
+   * - DR18
+     - The landed CI took 380 CPU minutes, which a 2-core machine cannot
+       finish in 120 minutes.
+     - serious
+     - ``reltol=1e-3``, shorter block benches, CMFB start-up apart from its
+       loop-gain bench.
+     - ``reltol=1e-3`` gave the same codes and gain word as ``1e-4`` at
+       ss_cold on the first converter, and is used everywhere; the revised
+       circuit's comparison is pending. CPU minutes of the CI run in the
+       README; ``ci_time`` and ``cpu_per_conversion`` pending.
+   * - DR19
+     - The amplifier's shorted outputs still sat 0.96 V apart when connect
+       rose, farther than ``amp_step`` started.
+     - minor
+     - ``amp_step`` starts from its own reset release, as in a conversion.
+     - ``amp_step`` prints ``start_v`` (0.88 to 1.03 V); a firm reset from
+       ``connect_b`` settled in 59.6 ns at ss_hot and was not adopted
+       (pending ``firm_reset``).
