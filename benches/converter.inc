@@ -1,6 +1,10 @@
 * timber-twostep converter harness: supplies, references, clock, controller
 
 * Decks set t_release, preload and ripple, and define corner_word().
+
+* reltol=1e-3 here alone: it gave the codes and gain word of 1e-4 in a whole calibrate_dc at
+* 2.4 times less CPU, but the block benches lose their operating point at ss_cold with it.
+.options reltol=1e-3
 .param half={vdd/2}
 .param ramp=200n
 .param ripple_period={1/37meg}

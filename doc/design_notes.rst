@@ -327,3 +327,10 @@ Coupling in the drawn amplifier and CMFB
    refresh plates beside the nmos row and ``refresh_t`` two tracks away gave
    5.74 mV, and 6.62 mV once the preset switches were widened. About ten
    other track orders did not balance both plates.
+
+No operating point with reltol=1e-3 in the block benches
+   With ``reltol=1e-3`` in every configuration, ``cmfb_stability`` found no
+   operating point at ss_cold (the CI run on a clean clone stopped there), and
+   the same deck at ``1e-4`` gave 88.7 degrees. The looser tolerance is now set
+   in ``benches/converter.inc`` alone, for the three whole-converter decks,
+   and the block benches keep ``1e-4``.

@@ -179,8 +179,8 @@ row says extracted, and the runs are listed in the README.
      - ``reltol=1e-3``, shorter block benches, CMFB start-up apart from its
        loop-gain bench.
      - ``reltol=1e-3`` gave the same codes and gain word as ``1e-4`` at
-       ss_cold on the first converter, and is used everywhere; the revised
-       circuit's comparison is pending. CPU minutes of the CI run in the
+       ss_cold on the first converter, and the whole-converter decks use it;
+       the revised circuit's comparison is pending. CPU minutes of the CI run in the
        README; ``ci_time`` and ``cpu_per_conversion`` pending.
    * - DR19
      - The amplifier's shorted outputs still sat 0.96 V apart when connect
