@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import Block, channel, item, open_channel, row, write  # noqa: E402
+from rows import Block, cap, channel, item, nmos, open_channel, pmos, row, write  # noqa: E402
 
 PORTS = "outp outn cmctl vocm cmbias refresh preset vdd vss".split()
 SWAP = dict(outp="outn", outn="outp", rap="ran", ran="rap", rbp="rbn", rbn="rbp")
@@ -12,18 +12,6 @@ SWAP = dict(outp="outn", outn="outp", rap="ran", ran="rap", rbp="rbn", rbn="rbp"
 # common mode by about 17 mV.
 TRACKS = """cmctl rbn rbp cmbias refresh_t vss rap ran vocm outp vdd outn refresh preset preset_t preset_b
             refresh_b""".split()
-
-
-def nmos(name, d, g, s, w, l, ng=1):
-    return item("nmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
-
-
-def pmos(name, d, g, s, w, l, ng=1):
-    return item("pmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
-
-
-def cap(name, top, bottom, side):
-    return item("cap", name, {"t": top, "b": bottom}, side=side)
 
 
 block = Block("cmfb", SWAP)

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import Block, channel, item, open_channel, row, write  # noqa: E402
+from rows import Block, cap, channel, item, nmos, open_channel, pmos, row, write  # noqa: E402
 
 PORTS = "topp topn outp outn cmctl cmbias ibias reset connect vdd vss".split()
 SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boostpp="boostpn", boostnp="boostnn",
@@ -19,18 +19,6 @@ TRACKS = """topp vss topn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn fo
             vcp outp vdd outn vcn foldp vbp foldn refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
             tailbp/tailbn boostpp/boostpn senseup/senseun senselp/senseln mircbp/mircbn mirobp/mirobn
             mirccp/mirccn mirocp/mirocn""".split()
-
-
-def nmos(name, d, g, s, w, l, ng=1):
-    return item("nmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
-
-
-def pmos(name, d, g, s, w, l, ng=1):
-    return item("pmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
-
-
-def cap(name, top, bottom, side):
-    return item("cap", name, {"t": top, "b": bottom}, side=side)
 
 
 block = Block("residue_amp", SWAP)

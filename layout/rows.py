@@ -221,6 +221,18 @@ def item(kind, name, nets, **size):
     return found
 
 
+def nmos(name, d, g, s, w, l, ng=1):
+    return item("nmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
+
+
+def pmos(name, d, g, s, w, l, ng=1):
+    return item("pmos", name, {"d": d, "g": g, "s": s}, w=w, l=l, ng=ng)
+
+
+def cap(name, top, bottom, side):
+    return item("cap", name, {"t": top, "b": bottom}, side=side)
+
+
 def height(entry):
     """How far an item reaches from its channel end into its row."""
     if entry["kind"] == "cap":
