@@ -100,6 +100,10 @@ laid aid_r cmctl_amp 1g
 vprobe cmctl_amp cmctl_fb dc 0 ac {vac}
 iinject 0 cmctl_fb dc 0 ac {iac}
 
+* reltol=1e-3: the transient starts from uic, so no operating point is needed, and the common-mode
+* error is read to a tenth of a millivolt.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * preset start with a preloaded word: first amplification and the seventeenth
