@@ -288,7 +288,10 @@ Settling tail after the boosters
    overshoots by 3 % and follows it. The coarse DAC's rails and the output
    common mode stay flat. Faster boosters (64 to 60 ns in an earlier trial)
    and smaller booster compensation capacitors (49.5 to 45.9 ns) help only a
-   little. The row stays open.
+   little. On the extracted netlist in the CI run R5 the step settled in 8.9 to
+   33.8 ns, but there the amplifier's gain is 14.9 and ``amp_step``'s fixed
+   input gives 0.57 V, not 0.6 V, so the tail at the full step is not yet
+   shown to be gone.
 
 Booster loop measurement
    Injecting at the sense node with the main loop closed, and Blackman's

@@ -150,8 +150,11 @@ row says extracted, and the runs are listed in the README.
      - ``amp_stability`` row ``amp_loop_gain`` (45.7 to 61.5 dB, met; open
        loop 72.6 to 88.6 dB at the swing's edges); ``amp_range`` (0.07 to
        0.53 %, met); ``amp_boosters`` row ``amp_booster_margin`` (66.2 to
-       70.0 degrees, met). ``amp_settling`` at ss_hot and ff_hot and
-       ``amp_psrr_37mhz`` are missed since the boosters were added, pending.
+       70.0 degrees, met). ``amp_psrr_37mhz`` is missed since the boosters
+       were added (pending). ``amp_settling`` missed at ss_hot and ff_hot on
+       the schematic and is met on the extracted netlist in R5, where the
+       fixed input gives a step of 0.57 V rather than 0.6 V (pending
+       ``amp_step_amplitude``).
    * - DR16
      - The CMFB settled about 29 mV off ``vocm`` and needed eight
        conversions from a cold start.
