@@ -311,7 +311,8 @@ Operating point at ss_cold in the amplifier benches
    The -0.6 V swing point of ``amp_stability`` and the first hold path of
    ``amp_boosters`` found no operating point at ss_cold. One swing polarity,
    which puts one output at each edge, and the same hold path in both benches
-   fixed it. ``amp_psrr`` still loses 3 of its 10 seeds at ss_cold.
+   fixed it. ``amp_psrr`` lost 3 of its 10 seeds at ss_cold on the schematic, and
+   none on the extracted netlist in the CI run R5.
 
 First DRC of the amplifier
    Capacitor pin stacks beside the MIM left TopMetal1 and Metal5 tabs past the
