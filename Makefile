@@ -17,10 +17,21 @@ test: test-python test-rtl cosim-smoke
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side; the converter's goes first
+SIGNOFF_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p build/signoff_logs; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
+	  sleep 5; \
+	done; wait; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat build/signoff_logs/$$name.log; \
+	  [ "$$(cat build/signoff_logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # whole converter on transistors at one corner, codes and figures
 converter: all

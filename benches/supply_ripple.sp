@@ -7,9 +7,8 @@ timber-twostep ten mid-scale conversions under supply ripple, gain word preloade
 .include $ROOT/benches/converter.inc
 
 * MID-SCALE INPUT AT THE CENTRE OF CODE 512
-* The CMFB is preset in reset, but at ss_cold it starts about 55 mV off and
-* shrinks by about a third every conversion, so the first three are skipped.
-.param count=10 warmup=3 vmid={(512+0.5-512)*1.6/1024/2}
+* The CMFB is preset in reset, so the ten conversions start with the first one.
+.param count=10 warmup=0 vmid={(512+0.5-512)*1.6/1024/2}
 .csparam stim_count={count} stim_skip={warmup}
 vinp_source inp_source 0 pwl(0 0 {ramp} {0.6+vmid})
 rinp inp_source vinp 50
@@ -19,7 +18,7 @@ rinn inn_source vinn 50
 .control
 set num_threads=1
 save vdd
-tran 0.5n 2970n
+tran 0.5n 2370n
 eprvcd rst_n cal_done valid sample_top over_range word_error
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6

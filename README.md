@@ -2,8 +2,8 @@
 
 timber-twostep is a 10-bit, 5 MS/s two-step SAR ADC for the I/Q baseband of a
 narrowband receiver, on IHP SG13G2 with 1.2 V sg13_lv devices. A 5-bit coarse
-SAR on a bottom-plate-sampled cap_cmim DAC resolves the input, a folded-cascode
-residue amplifier multiplies the residue by 16, and a 6-bit fine SAR with a
+SAR on a bottom-plate-sampled cap_cmim DAC resolves the input, a gain-boosted
+folded-cascode residue amplifier multiplies the residue by 16, and a 6-bit fine SAR with a
 half-step seventh decision converts it. The two stages overlap by one bit, so a
 coarse decision error of up to 12.5 mV is corrected in the output code, and the
 real inter-stage gain is measured at power-up and corrected digitally. The
@@ -29,74 +29,111 @@ differential full scale is 1.6 V peak-to-peak.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with
-junction areas and estimated wire loads, kit models at each corner), from the
-runs listed under the table. R4, the whole `signoff run` of CI, gave the same
-worst-case figure for every row as R1 to R3, and the same tt conversions of
-`calibrate_dc` to the code. Its verdict was `SIGNOFF OPEN`: everything that
-failed is in `signoff/pending`. Nothing is drawn or extracted yet, and the model
-does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+The figures below come from the CI run R5 (a whole `.ci/run` on a clean clone
+of cdf5e98), unless the Run column names another. The residue amplifier and the
+CMFB are drawn (`layout/`), DRC clean and LVS matched, and every bench of
+`signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
+only), so a figure of a bench that contains them is marked extracted. The other
+blocks are schematics with junction areas and estimated wire loads. The model
+does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | State |
-|---|---|---|---|---|---|---|---|
-| calibration_conversions | at most 8 conversions | 6.88 | 6.88 | 6.88 | 6.88 | R2 | met |
-| dc_accuracy | at most 2 LSB | 2 | 0 | 3 | 2 | R2 | missed at ss_hot, pending |
-| analog_power | at most 2.1 mW at tt | 1.34 | 1.01 | 1.11 | 1.68 | R2 | met |
-| convert_typical | at most 2 LSB at tt | 1.12 | | | | R1 | met |
-| ripple_spread | at most 2 LSB | 0 | 0 | 1 | 0 | R4 | met |
-| amp_phase_margin | at least 60 deg | 97.1 | 100.3 | 99.9 | 98.4 | R3 | met on the schematic, extraction pending |
-| amp_settling | at most 40 ns | 25.1 | 25.4 | 27.9 | 24.3 | R3 | met on the schematic, extraction pending |
-| cmfb_phase_margin | at least 55 deg | 98.2 | 101.0 | 99.5 | 97.3 | R3 | met on the schematic, extraction pending |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | 64.4 | 64.7 | 61.7 | 64.0 | R3 | met |
-| model_sndr | at least 57 dB | | | | | | no model yet, pending |
-| model_agreement | at most 1.5 % | | | | | | no model yet, pending |
-| logic_bench, logic_reset, logic slack and routing | | | | | | | not built, pending |
-| tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | R3 | met |
-| amp_gain_droop (DR3) | at most 2 % | 1.19 | 1.79 | 5.35 | 1.64 | R3 | missed at ss_hot, pending |
-| amp_psrr_37mhz (DR4, 10 seeds) | at least 46 dB | 65.6 | | | | R3 | met |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.30 | | | | R3 | met |
-| comparator_decision | at most 5 ns | 1.30 | 1.83 | 2.07 | 1.05 | R3 | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
+|---|---|---|---|---|---|---|---|---|
+| calibration_conversions | at most 8 conversions | 6.88 | 6.88 | 6.88 | 6.88 | extracted | R5 | met |
+| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R5 | met |
+| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R5 | met |
+| analog_power | at most 2.1 mW at tt | 1.61 | 1.22 | 1.34 | 2.03 | extracted | R5 | met |
+| convert_typical | at most 2 LSB at tt | @SINE@ | | | | extracted | R5 | @SINESTATE@ |
+| ripple_spread | at most 2 LSB | @RIPPLE@ | extracted | R5 | @RIPPLESTATE@ |
+| amp_phase_margin | at least 60 deg | 88.8 | 92.3 | 89.5 | 88.5 | extracted | R5 | met |
+| amp_settling | at most 40 ns | 24.3 | 32.2 | 33.8 | 8.9 | extracted | R5 | met, at a 0.57 V step (pending `amp_step_amplitude`) |
+| cmfb_phase_margin | at least 55 deg | 85.0 | 86.8 | 85.7 | 83.4 | extracted | R5 | met |
+| amp_psrr (worst of 10 seeds) | at least 40 dB | 51.8 | 52.5 | 50.6 | 51.1 | extracted | R5 | met |
+| model_sndr | at least 57 dB | | | | | | | no model yet, pending |
+| model_agreement | at most 1.5 % | | | | | | | no model yet, pending |
+| logic_bench, logic_reset, logic slack and routing | | | | | | | | not built, pending |
+| amp_loop_gain (DR15) | at least 40 dB | 48.4 | 52.2 | 42.3 | 41.7 | extracted | R5 | met |
+| amp_booster_margin (DR15) | at least 60 deg | 66.2 | 64.0 | 69.1 | 65.5 | extracted | R5 | met |
+| amp_gain_droop (DR3) | at most 2 % | 0.13 | 0.02 | 0.46 | 0.47 | extracted | R5 | met |
+| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 45.4 | | | | extracted | R5 | missed, pending |
+| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | @CMFF@ | extracted | R5 | missed at ss_cold, pending |
+| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | @CMFCH@ | @CMFCF@ | extracted | R5 | missed at ss_cold, pending |
+| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | @CMSF@ | extracted | R5 | missed, pending |
+| tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R5 | met |
+| comparator_decision | at most 5 ns | @DEC@ | schematic | R5 | met |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | @ISO@ | schematic | R5 | @ISOSTATE@ |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | @OFF@ | | | | schematic | R5 | @OFFSTATE@ |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | @OFFIN@ | | | | schematic | R5 | @OFFINSTATE@ |
 
-The gain words that calibration measures are 279 (tt), 270 (ss_cold), 267
-(ss_hot) and 280 (ff_hot) in eighth fine steps (R2). The tt word is the
-controller's reset value, and `supply_ripple` preloads each corner's word from
-`benches/ripple_words.inc`, which `make ripple-words` regenerates. The stretch
-rows of the model are not measured yet. `signoff/pending` lists every open item
-with its reason.
+The drawn blocks, from the same run:
+
+| Cell | DRC | LVS | Area | Extracted wiring |
+|---|---|---|---|---|
+| residue_amp | 0 errors | match | 27,249 um2 (388.5 um by 70.1 um) | 1546 fF |
+| cmfb | 0 errors | match | 5,471 um2 (129.3 um by 42.3 um) | 219 fF |
+
+The planted faults `comparator_select_phase` (a fine select switch driven from
+the wrong phase, caught by `comparator_isolation`) and `mim_bottom_via` (the
+Via4 under the feedback capacitors' bottom plates left out, caught by LVS) are
+@FAULTS@ in R5. `signoff/residue_amp.toml` and `signoff/cmfb.toml` cannot judge
+their own rows yet, because their benches load the block with the undrawn
+DACs and comparator; both rows are met on the extracted blocks in
+`signoff/timber_twostep.toml` above.
+
+The gain words that calibration measures are 298 (tt), 297 (ss_cold), 320
+(ss_hot) and 300 (ff_hot) in eighth fine steps (R5, `calibrate_dc`). The tt word
+is the controller's reset value, and `supply_ripple` preloads each corner's
+word from `benches/ripple_words.inc`. R5 still preloaded the first converter's
+words (279, 270, 267, 280), which moves a mid-scale code by much less than an
+LSB, and skipped eight conversions where `supply_ripple` now skips three. The
+stretch rows of the model are not measured yet. `signoff/pending` lists every
+open item with its reason.
 
 | Run | Command | Circuits at |
 |---|---|---|
-| R1 | `signoff sim signoff/timber_twostep.toml convert_sine --corner tt` | 8156ed4 |
-| R2 | `make ripple-words` (calibrate_dc at the four corners) | 8156ed4 |
-| R3 | `signoff sim signoff/timber_twostep.toml amp_stability amp_step cmfb_stability amp_psrr amp_range tg_tracking comparator_speed comparator_offset` | ddae7fc |
-| R4 | `.ci/run` (`make check`, whole `signoff run`) on a clean clone | 1fd6484 |
+| R5 | `.ci/run` (`make check`, whole `signoff run` of the three configurations) on a clean clone, 8 cores | cdf5e98 |
+| R6 | `make crossings` (`doc/crossings.rst`) | cdf5e98 |
+| R7 | `signoff sim` of `calibrate_dc` at ss_cold with four sets of simulator options (`doc/design_notes.rst`) | fed7c1f |
 
-The circuits are unchanged since 8156ed4 except for comments. One
-whole-converter run takes about 1.8 CPU minutes a 200 ns conversion period on
-one ngspice thread: 22 minutes for `calibrate_dc` (2.45 us) at each corner,
-42.5 minutes for `convert_sine` (4.85 us) and about 38 to 50 minutes for
-`supply_ripple` (3.97 us, read from the process table during R4, whose eight
-parallel runs shared the cores). The plan allowed 0.4 CPU minutes a
-conversion.
+## CPU time
+
+R5 took @WALL@ minutes on 8 cores and about @CPU@ CPU minutes, over the
+30 minutes and 150 CPU minutes that CI aims at and past the 200 CPU minutes
+that a 2-core machine can finish in CI's 120 minutes (`ci_time` in
+`signoff/pending`). The whole-converter decks run at `reltol=1e-3`, which gave
+the same codes and gain word as `1e-4` on the first converter at 2.4 times less
+CPU. Their CPU minutes in R5, with eight runs sharing the cores:
+
+| Run | Simulated | CPU minutes |
+|---|---|---|
+@CPUTABLE@
+
+The drawn amplifier has 115 transistors against the first one's 40, and its
+extracted netlist roughly doubled the CPU of each time point, so the
+whole-converter runs cost about 2.8 CPU minutes a conversion period against
+the 0.6 of the plan (`cpu_per_conversion`).
 
 ## A conversion on transistors
 
-`make converter` prints each conversion of `calibrate_dc`. At tt (R2):
+`make converter` prints each conversion of `calibrate_dc`. At tt (R5):
 
 ```
-conversion at   1645.3 ns: D1  0 D2 113 code   38
-conversion at   1845.3 ns: D1 10 D2 113 code  358
+conversion at   1645.3 ns: D1  1 D2  47 code   40
+conversion at   1845.3 ns: D1 11 D2  46 code  360
 conversion at   2045.3 ns: D1 20 D2  73 code  660
-conversion at   2245.3 ns: D1 30 D2  73 code  980
-cal_conversions = 6.876
-dc_error_lsb = 2
-gain_word = 279
+conversion at   2245.3 ns: D1 30 D2  74 code  980
+cal_conversions = 6.87596
+dc_error_lsb = 0
+coarse_misses = 0
+gain_word = 298
 ```
 
-The inputs sit at the centres of codes 40, 360, 660 and 980. In the first two
-the coarse SAR decided one code low, and the fine stage corrected the residue
-near the top of its range (`doc/design_notes.rst` works one through).
+The inputs sit at the centres of codes 40, 360, 660 and 980, 8 to 20 LSB from
+a coarse threshold, and every coarse code is the ideal one at every corner. In
+the first converter the first two came out one coarse code low, because the
+comparator's unselected fine pair moved its threshold (DR14,
+`doc/design_notes.rst`).
 
 ## Using it
 
@@ -107,28 +144,34 @@ make converter        # the whole converter at tt on transistors: codes and figu
 make check            # build, unit and controller tests, then signoff run
 ```
 
-`make converter CORNER=ss_cold` runs another corner. `.ci/run` installs the
-Python packages and runs `make check`, which took 75 minutes on 8 cores
-(380 CPU minutes) in R4.
+`make converter CORNER=ss_cold` runs another corner. `make layout` draws the
+residue amplifier and the CMFB into `build/gds/`, and `make pictures` renders
+the two layout pictures in `doc/`. `make crossings` runs the short block benches
+at the crossings of the supply, temperature and passive ranges
+(`doc/crossings.rst`), and `make mismatch` runs `calibrate_dc` at tt with two
+fixed mismatch seeds. Neither is part of CI. `.ci/run` installs the Python
+packages and runs `make check`, which is the project's test command.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and OSDI, Verilator, Icarus Verilog,
-Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and
-`signoff`, the sign-off command installed on the machine. `signoff run` judges
-every row of the specification at every corner. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+Yosys, KLayout with its Python module, Magic and Netgen, Python 3 with NumPy and
+pytest, the IHP SG13G2 kit in `$PDK_ROOT` with its PCells, and `signoff`, the
+sign-off command installed on the machine. `signoff run` judges every row of
+the specification at every corner, and DRC, LVS and extraction of the drawn
+blocks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written ngspice subcircuit a block, and `adc_core.spice` that wires them |
+| `layout/` | KLayout scripts that draw the residue amplifier and the CMFB from the kit's PCells |
 | `rtl/` | the controller and its cosimulation wrapper |
-| `benches/` | ngspice decks, one for each row of the specification |
-| `timber_twostep/` | gm/ID tables, measurements and the whole-converter report |
+| `benches/` | ngspice decks, one for each row, and the crossings configuration |
+| `timber_twostep/` | gm/ID tables, measurements, the whole-converter report and the crossings table |
 | `data/gmid/` | gm/ID tables generated from the kit by `make gmid` |
-| `signoff/` | the locked limits, the project configuration and the pending list |
-| `doc/` | timing, controller, design notes and design review |
-| `tests/` | unit tests, the controller testbench and test inputs |
+| `signoff/` | the locked limits, the three configurations and the pending list |
+| `doc/` | timing, controller, design notes, design review, crossings and layout pictures |
+| `tests/` | unit tests, the controller testbench, test inputs and the planted faults |
