@@ -44,8 +44,8 @@ ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 | dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R5 | met |
 | coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R5 | met |
 | analog_power | at most 2.1 mW at tt | 1.61 | 1.22 | 1.34 | 2.03 | extracted | R5 | met |
-| convert_typical | at most 2 LSB at tt | @SINE@ | | | | extracted | R5 | @SINESTATE@ |
-| ripple_spread | at most 2 LSB | @RIPPLE@ | extracted | R5 | @RIPPLESTATE@ |
+| convert_typical | at most 2 LSB at tt | 1.14 | | | | extracted | R5 | met |
+| ripple_spread | at most 2 LSB | time-out | 0 | 0 | not finished | extracted | R5 | met where measured; the tt run passed its 80-minute time-out |
 | amp_phase_margin | at least 60 deg | 88.8 | 92.3 | 89.5 | 88.5 | extracted | R5 | met |
 | amp_settling | at most 40 ns | 24.3 | 32.2 | 33.8 | 8.9 | extracted | R5 | met, at a 0.57 V step (pending `amp_step_amplitude`) |
 | cmfb_phase_margin | at least 55 deg | 85.0 | 86.8 | 85.7 | 83.4 | extracted | R5 | met |
@@ -57,14 +57,14 @@ ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 | amp_booster_margin (DR15) | at least 60 deg | 66.2 | 64.0 | 69.1 | 65.5 | extracted | R5 | met |
 | amp_gain_droop (DR3) | at most 2 % | 0.13 | 0.02 | 0.46 | 0.47 | extracted | R5 | met |
 | amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 45.4 | | | | extracted | R5 | missed, pending |
-| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | @CMFF@ | extracted | R5 | missed at ss_cold, pending |
-| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | @CMFCH@ | @CMFCF@ | extracted | R5 | missed at ss_cold, pending |
-| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | @CMSF@ | extracted | R5 | missed, pending |
+| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | not finished | extracted | R5 | missed at ss_cold, pending |
+| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | not finished | extracted | R5 | missed at ss_cold, pending |
+| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | not finished | extracted | R5 | missed, pending |
 | tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R5 | met |
-| comparator_decision | at most 5 ns | @DEC@ | schematic | R5 | met |
-| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | @ISO@ | schematic | R5 | @ISOSTATE@ |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | @OFF@ | | | | schematic | R5 | @OFFSTATE@ |
-| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | @OFFIN@ | | | | schematic | R5 | @OFFINSTATE@ |
+| comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R8 | met |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0 | 0 | 0 | 0 | schematic | R8 | met (below the bench's 0.06 to 0.37 mV step) |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.031 | | | | schematic | R8 | met |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.491 | | | | schematic | R8 | missed, pending |
 
 The drawn blocks, from the same run:
 
@@ -76,7 +76,7 @@ The drawn blocks, from the same run:
 The planted faults `comparator_select_phase` (a fine select switch driven from
 the wrong phase, caught by `comparator_isolation`) and `mim_bottom_via` (the
 Via4 under the feedback capacitors' bottom plates left out, caught by LVS) are
-@FAULTS@ in R5. `signoff/residue_amp.toml` and `signoff/cmfb.toml` cannot judge
+each caught when planted in a copy (R8 and R9); R5 had not reached its fault stage when this was written. `signoff/residue_amp.toml` and `signoff/cmfb.toml` cannot judge
 their own rows yet, because their benches load the block with the undrawn
 DACs and comparator; both rows are met on the extracted blocks in
 `signoff/timber_twostep.toml` above.
@@ -95,24 +95,37 @@ open item with its reason.
 | R5 | `.ci/run` (`make check`, whole `signoff run` of the three configurations) on a clean clone, 8 cores | cdf5e98 |
 | R6 | `make crossings` (`doc/crossings.rst`) | cdf5e98 |
 | R7 | `signoff sim` of `calibrate_dc` at ss_cold with four sets of simulator options (`doc/design_notes.rst`) | fed7c1f |
+| R8 | `signoff sim` of the comparator benches at every corner, with the first amplifier in the offset bench's load, and the comparator fault on a copy | 6216486 |
+| R9 | `signoff run --only faults` on a copy of `signoff/residue_amp.toml` with the layout fault | 4d8a09f |
 
 ## CPU time
 
-R5 took @WALL@ minutes on 8 cores and about @CPU@ CPU minutes, over the
-30 minutes and 150 CPU minutes that CI aims at and past the 200 CPU minutes
-that a 2-core machine can finish in CI's 120 minutes (`ci_time` in
-`signoff/pending`). The whole-converter decks run at `reltol=1e-3`, which gave
-the same codes and gain word as `1e-4` on the first converter at 2.4 times less
-CPU. Their CPU minutes in R5, with eight runs sharing the cores:
+R5 had not finished when this was written. By then its runs had taken about
+560 CPU minutes and about 95 minutes on 8 cores, far over the 30 minutes and
+150 CPU minutes that CI aims at and past the 200 CPU minutes that a 2-core
+machine can finish in CI's 120 minutes (`ci_time` in `signoff/pending`).
+`supply_ripple` at tt passed its 80-minute time-out. Since R5 the three
+configurations run side by side, `supply_ripple` simulates 2.37 us instead of
+3.97 us, the CMFB start-up bench runs at `reltol=1e-3` (its figures at tt moved
+by at most 0.13 mV), and the whole-converter time-outs are 80 to 115 minutes.
+The whole-converter decks run at `reltol=1e-3`, which gave the same codes and
+gain word as `1e-4` on the first converter at 2.4 times less CPU. Wall minutes
+of the longest runs in R5, with eight runs sharing the cores (CPU time was
+about 93 % of the wall time):
 
-| Run | Simulated | CPU minutes |
+| Run | Simulated | Minutes |
 |---|---|---|
-@CPUTABLE@
+| `convert_sine` at tt | 4.85 us | 85.9 |
+| `supply_ripple` at ss_cold, ss_hot | 3.97 us | 77.9, 71.8 |
+| `calibrate_dc` at each corner | 2.45 us | 36.7 to 42.9 |
+| `cmfb_startup` at each corner | 4.09 us | about 20 |
+| `comparator_offset`, each of 20 seeds | transient | 5 to 8 |
+| `amp_psrr`, all 40 runs | AC | 16.4 in all |
 
-The drawn amplifier has 115 transistors against the first one's 40, and its
-extracted netlist roughly doubled the CPU of each time point, so the
-whole-converter runs cost about 2.8 CPU minutes a conversion period against
-the 0.6 of the plan (`cpu_per_conversion`).
+The drawn amplifier has 115 transistors against the first one's 40, and with
+its extracted netlist each time point costs about 2.3 times as much as in the
+first converter, so the whole-converter runs take about 3.3 CPU minutes a
+conversion period against the 0.6 of the plan (`cpu_per_conversion`).
 
 ## A conversion on transistors
 
