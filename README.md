@@ -57,9 +57,9 @@ ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 | amp_booster_margin (DR15) | at least 60 deg | 66.2 | 64.0 | 69.1 | 65.5 | extracted | R5 | met |
 | amp_gain_droop (DR3) | at most 2 % | 0.13 | 0.02 | 0.46 | 0.47 | extracted | R5 | met |
 | amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 45.4 | | | | extracted | R5 | missed, pending |
-| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | not finished | extracted | R5 | missed at ss_cold, pending |
-| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | not finished | extracted | R5 | missed at ss_cold, pending |
-| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | not finished | extracted | R5 | missed, pending |
+| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | 1.3 | extracted | R5 | missed at ss_cold, pending |
+| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | 1.3 | extracted | R5 | missed at ss_cold, pending |
+| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | 23.4 | extracted | R5 | missed, pending |
 | tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R5 | met |
 | comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R8 | met |
 | comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0 | 0 | 0 | 0 | schematic | R8 | met (below the bench's 0.06 to 0.37 mV step) |
