@@ -172,9 +172,9 @@ row says extracted, and the runs are listed in the README.
      - serious
      - Every line referred through the measured attenuation, comparator
        sigma at most 1.45 mV at the input.
-     - ``comparator_offset`` prints the attenuation (0.692) and row
-       ``comparator_offset_input_sigma`` (1.491 mV over 20 seeds, missed,
-       pending).
+     - ``comparator_offset`` prints the attenuation (0.684 with the drawn
+       amplifier) and row ``comparator_offset_input_sigma`` (1.87 mV over 20
+       seeds in R5, 1.491 mV with the first amplifier, missed, pending).
    * - DR18
      - The landed CI took 380 CPU minutes, which a 2-core machine cannot
        finish in 120 minutes.

@@ -63,8 +63,8 @@ ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 | tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R5 | met |
 | comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R8 | met |
 | comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0 | 0 | 0 | 0 | schematic | R8 | met (below the bench's 0.06 to 0.37 mV step) |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.031 | | | | schematic | R8 | met |
-| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.491 | | | | schematic | R8 | missed, pending |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.28 | | | | schematic comparator, extracted amplifier load | R5 | met (1.031 in R8 with the first amplifier) |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.87 | | | | schematic comparator, extracted amplifier load | R5 | missed, pending (1.491 in R8) |
 
 The drawn blocks, from the same run:
 
