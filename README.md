@@ -30,7 +30,8 @@ differential full scale is 1.6 V peak-to-peak.
 ## Results
 
 The figures below come from the CI run R5 (a whole `.ci/run` on a clean clone
-of cdf5e98), unless the Run column names another. The residue amplifier and the
+of cdf5e98, which had not finished when this was written and did not pass,
+see CPU time), unless the Run column names another. The residue amplifier and the
 CMFB are drawn (`layout/`), DRC clean and LVS matched, and every bench of
 `signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
 only), so a figure of a bench that contains them is marked extracted. The other
@@ -86,13 +87,13 @@ The gain words that calibration measures are 298 (tt), 297 (ss_cold), 320
 is the controller's reset value, and `supply_ripple` preloads each corner's
 word from `benches/ripple_words.inc`. R5 still preloaded the first converter's
 words (279, 270, 267, 280), which moves a mid-scale code by much less than an
-LSB, and skipped eight conversions where `supply_ripple` now skips three. The
+LSB, and skipped eight conversions where `supply_ripple` now skips none. The
 stretch rows of the model are not measured yet. `signoff/pending` lists every
 open item with its reason.
 
 | Run | Command | Circuits at |
 |---|---|---|
-| R5 | `.ci/run` (`make check`, whole `signoff run` of the three configurations) on a clean clone, 8 cores | cdf5e98 |
+| R5 | `.ci/run` (`make check`, whole `signoff run` of the three configurations) on a clean clone, 8 cores, stopped before its end with the session | cdf5e98 |
 | R6 | `make crossings` (`doc/crossings.rst`) | cdf5e98 |
 | R7 | `signoff sim` of `calibrate_dc` at ss_cold with four sets of simulator options (`doc/design_notes.rst`) | fed7c1f |
 | R8 | `signoff sim` of the comparator benches at every corner, with the first amplifier in the offset bench's load, and the comparator fault on a copy | 6216486 |
