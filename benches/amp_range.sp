@@ -16,6 +16,10 @@ lrefp refp_r vrefp 1n
 vrefn_source refn_s 0 0.2
 rrefn refn_s refn_r 1
 lrefn refn_r vrefn 1n
+
+* ON-CHIP DECOUPLING
+xdecap vdd vrefp vrefn 0 decap
+
 vcm_source vcm_s 0 0.6
 rvcm vcm_s vcm 50
 vocm_source vocm_s 0 0.53

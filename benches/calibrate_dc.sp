@@ -35,6 +35,31 @@ meas tran p_average avg p_total from=1650n to=2450n
 let analog_power_mw = p_average*1e3
 echo "analog_power_mw = $&analog_power_mw"
 
+* REFERENCE AT THE CLOCK EDGES
+* spread of vrefp - vrefn at the comparator's rising clock edges over the DC conversions
+let reference = v(vrefp) - v(vrefn)
+let ref_low = 10
+let ref_high = -10
+let edge_count = 0
+while edge_count < 80
+  let edge_time = 1655.05n + edge_count * 10n
+  let ref_at = -10
+  meas tran ref_at find reference at=$&edge_time
+  if ref_at < 0
+    echo "no reference value at $&edge_time"
+    quit 1
+  end
+  if ref_at < ref_low
+    let ref_low = ref_at
+  end
+  if ref_at > ref_high
+    let ref_high = ref_at
+  end
+  let edge_count = edge_count + 1
+end
+let ref_spread_mv = (ref_high - ref_low) * 1e3
+echo "ref_spread_mv = $&ref_spread_mv"
+
 * CODES AND STIMULUS FOR THE REPORT
 eprvcd rst_n cal_done valid sample_top over_range word_error
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9

@@ -2,9 +2,10 @@
 
 * Decks set t_release, preload and ripple, and define corner_word().
 
-* reltol=1e-3 here alone: it gave the codes and gain word of 1e-4 in a whole calibrate_dc at
-* 2.4 times less CPU, but the block benches lose their operating point at ss_cold with it.
-.options reltol=1e-3
+* Looser tolerances here alone: reltol=1e-3 and chgtol=1e-13 gave the codes and gain word of
+* reltol=1e-4 in a whole calibrate_dc at several times less CPU, but the block benches lose their
+* operating point at ss_cold at reltol=1e-3. chgtol=1e-12 stopped on a too small time step.
+.options reltol=1e-3 chgtol=1e-13
 .param half={vdd/2}
 .param ramp=200n
 .param ripple_period={1/37meg}

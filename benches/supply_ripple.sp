@@ -19,6 +19,7 @@ rinn inn_source vinn 50
 set num_threads=1
 save vdd
 tran 0.5n 2370n
+wrdata supply.txt v(vdd)
 eprvcd rst_n cal_done valid sample_top over_range word_error
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6

@@ -12,6 +12,10 @@ lrefp vrefp_l vrefp 1n
 vrefns vrefn_src 0 0.2
 rrefn vrefn_src vrefn_l 1
 lrefn vrefn_l vrefn 1n
+
+* ON-CHIP DECOUPLING
+xdecap vdd vrefp vrefn 0 decap
+
 vcms vcm_src 0 0.6
 rcms vcm_src vcm 50
 

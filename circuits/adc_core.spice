@@ -22,6 +22,9 @@ xfine outp outn vrefp vrefn finep finen track
 + fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
 + dither_p1 dither_p0 dither_n1 dither_n0 vdd vss fine_dac
 
+* SUPPLY AND REFERENCE DECOUPLING
+xdecap vdd vrefp vrefn vss decap
+
 * ROUTING BETWEEN BLOCKS
 * summing nodes run from the DAC array past the comparator to the amplifier
 xwtopp topp vss cparasitic c=12f

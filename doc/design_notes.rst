@@ -34,6 +34,23 @@ Comparator enable
    gates its own clock, so it fires only in the 12 decision cycles of a
    conversion.
 
+On-chip decoupling
+   The plan feeds the core from the bench's sources through their bond wires
+   (0.5 ohm and 1 nH on ``vdd``, 1 ohm and 1 nH on each reference) and puts
+   no decoupling on the chip. With device capacitance alone ``vdd`` rang at
+   several GHz with a Q of about 40 after every clock edge, and the references
+   rang after every trial. We added the leaf block ``decap``: 100 pF of
+   thin-oxide nMOS on ``vdd`` in series with 3.3 ohm, 20 pF of nMOS on
+   ``vrefp`` and 20 pF of MIM on ``vrefn``, each in series with 6.7 ohm. The
+   resistors are about the characteristic impedance of their branch, so each
+   tank has a damping ratio near 0.6 with its source resistance. Its
+   resonances sit near 0.5 GHz and 1.1 GHz, so the 37 MHz ripple reaches the
+   core within 1 %, which ``supply_ripple`` checks on the core's own ``vdd``
+   (rows ``core_ripple`` and ``core_ripple_edge``). The branches take about
+   9,600 um2 of gate and 13,300 um2 of MIM, and the gate leaks 3.4 uA at tt
+   and 32 uA at ff_hot (kit model, gate current on). Every bench that feeds
+   the blocks through the bond wires carries the same block.
+
 Coarse decisions after calibration
 ----------------------------------
 

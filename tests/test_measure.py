@@ -305,28 +305,72 @@ def test_convert_sine_report(tmp_path):
     (tmp_path / "stimulus.txt").write_text(f"tone {frequency}\ncount 16\n")
     figures = report.convert_sine(*report.load(tmp_path))
     assert 3.0 < figures["sine_error_lsb"] < 5.0
+    assert 0.5 < figures["sine_rms_lsb"] < 1.5
+
+
+def write_supply(folder, amplitude=30e-3, rise=1e-9, end=6e-6):
+    """A square ripple on 1.2 V at 37 MHz with linear edges, sampled every 20 ps."""
+    period = 1 / 37e6
+    times = np.arange(0.0, end, 20e-12)
+    phase = np.mod(times, period)
+    half = period / 2
+    shape = np.clip(phase / rise, 0, 1) - np.clip((phase - half) / rise, 0, 1)
+    values = 1.2 - amplitude / 2 + amplitude * shape
+    (folder / "supply.txt").write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(times, values)))
+
+
+def test_ripple_shape_known_answer(tmp_path):
+    write_supply(tmp_path, 30e-3, 1e-9)
+    times, values = measure.read_trace((tmp_path / "supply.txt").read_text())
+    amplitude, rise = measure.ripple_shape(times, values, 1 / 37e6, 1e-6)
+    assert amplitude == pytest.approx(30e-3, rel=1e-3)
+    assert rise == pytest.approx(0.8e-9, abs=30e-12)
+    write_supply(tmp_path, 20e-3, 3e-9)
+    times, values = measure.read_trace((tmp_path / "supply.txt").read_text())
+    amplitude, rise = measure.ripple_shape(times, values, 1 / 37e6, 1e-6)
+    assert amplitude == pytest.approx(20e-3, rel=1e-3)
+    assert rise == pytest.approx(2.4e-9, abs=30e-12)
+
+
+def test_ripple_shape_refuses_garbled_or_short_traces():
+    with pytest.raises(MeasureError):
+        measure.read_trace("0 1.2\n1e-9 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_trace("0 1.2 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_trace("1e-9 1.2\n0 1.2\n")
+    with pytest.raises(MeasureError):
+        measure.ripple_shape([0, 30e-9], [1.2, 1.2], 1 / 37e6, 0)
+    with pytest.raises(MeasureError):
+        measure.ripple_shape(np.linspace(0, 1e-6, 1000), np.full(1000, 1.2), 1 / 37e6, 0)
 
 
 def test_supply_ripple_report(tmp_path):
+    write_supply(tmp_path)
     codes = [(16, 64, c) for c in (512, 513, 511, 512, 514, 512, 512, 511, 513, 512, 530)]
     text, _ = bench_vcd(codes)
     (tmp_path / "codes.vcd").write_text(text)
     (tmp_path / "stimulus.txt").write_text("count 10\n")
-    figures = report.supply_ripple(*report.load(tmp_path))
+    figures = report.supply_ripple(*report.load(tmp_path), tmp_path)
     assert figures["spread_lsb"] == 3
+    assert figures["core_ripple_mv"] == pytest.approx(30, rel=1e-3)
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(MeasureError):
+        report.supply_ripple(*report.load(tmp_path), tmp_path)
 
 
 def test_supply_ripple_report_skips_start_up(tmp_path):
+    write_supply(tmp_path)
     codes = [(16, 64, c) for c in (519, 515, 512, 513, 512, 511, 512, 512, 513)]
     text, _ = bench_vcd(codes)
     (tmp_path / "codes.vcd").write_text(text)
     (tmp_path / "stimulus.txt").write_text("count 6\nskip 2\n")
-    assert report.supply_ripple(*report.load(tmp_path))["spread_lsb"] == 2
+    assert report.supply_ripple(*report.load(tmp_path), tmp_path)["spread_lsb"] == 2
     (tmp_path / "stimulus.txt").write_text("count 6\nskip 0\n")
-    assert report.supply_ripple(*report.load(tmp_path))["spread_lsb"] == 8
+    assert report.supply_ripple(*report.load(tmp_path), tmp_path)["spread_lsb"] == 8
     (tmp_path / "stimulus.txt").write_text("count 6\nskip 4\n")
     with pytest.raises(MeasureError):
-        report.supply_ripple(*report.load(tmp_path))
+        report.supply_ripple(*report.load(tmp_path), tmp_path)
 
 
 def test_report_fails_on_missing_or_garbled_files(tmp_path, capsys):
@@ -347,4 +391,4 @@ def test_report_fails_without_calibration(tmp_path):
     (tmp_path / "codes.vcd").write_text(text)
     (tmp_path / "stimulus.txt").write_text("count 10\n")
     with pytest.raises(MeasureError):
-        report.supply_ripple(*report.load(tmp_path))
+        report.supply_ripple(*report.load(tmp_path), tmp_path)

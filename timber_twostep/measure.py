@@ -117,6 +117,60 @@ def worst_sine_residual(times, codes, frequency):
     return float(np.max(np.abs(residuals)))
 
 
+def rms_sine_residual(times, codes, frequency):
+    """RMS residual, in LSB, after a three-parameter fit."""
+    *_, residuals = sine_fit(times, codes, frequency)
+    return float(np.sqrt(np.mean(residuals ** 2)))
+
+
+# SUPPLY RIPPLE
+
+def read_trace(text):
+    """Two columns, time and value, as ngspice's wrdata writes them."""
+    times, values = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"trace line {number} has {len(fields)} fields: {line!r}")
+        try:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+        except ValueError:
+            raise MeasureError(f"trace line {number} is not numeric: {line!r}") from None
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("a trace needs at least two points in rising time order")
+    return np.array(times), np.array(values)
+
+
+def ripple_shape(times, values, period, start, step=10e-12):
+    """Square ripple averaged over its whole periods after start: (peak-to-peak, 10-90 % rise time).
+
+    Periods count from time zero, where the bench's pulse source begins to rise. The plateaus are
+    the middle halves of the high and low halves of the averaged period.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    first = math.ceil(start / period)
+    periods = int(times[-1] // period) - first
+    if start < times[0] or periods < 2:
+        raise MeasureError(f"the trace holds {periods} whole ripple periods after {start:.4g} s, two are needed")
+    phase = np.arange(0.0, period, step)
+    folded = np.mean([np.interp((first + k) * period + phase, times, values) for k in range(periods)], axis=0)
+    high = folded[(phase > 0.125 * period) & (phase < 0.375 * period)].mean()
+    low = folded[(phase > 0.625 * period) & (phase < 0.875 * period)].mean()
+    amplitude = high - low
+    if amplitude <= 0:
+        raise MeasureError("the averaged ripple does not rise at the start of its period")
+    rising = folded[phase < 0.5 * period]
+    above_low = np.nonzero(rising >= low + 0.1 * amplitude)[0]
+    above_high = np.nonzero(rising >= low + 0.9 * amplitude)[0]
+    if above_low.size == 0 or above_high.size == 0:
+        raise MeasureError("the averaged ripple never reaches 90 % of its step")
+    return float(amplitude), float((above_high[0] - above_low[0]) * step)
+
+
 # VCD
 
 _SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}

@@ -10,6 +10,9 @@ from .measure import (
     bus_at,
     edges,
     parse_vcd,
+    read_trace,
+    ripple_shape,
+    rms_sine_residual,
     spread,
     value_at,
     worst_error,
@@ -18,6 +21,7 @@ from .measure import (
 
 CLOCK_S = 10e-9
 PERIOD_S = 20 * CLOCK_S
+RIPPLE_PERIOD_S = 1 / 37e6
 READ_DELAY_S = 19.5 * CLOCK_S  # data of a sample changes 18 cycles after its top plates open
 
 
@@ -101,7 +105,7 @@ def coarse_misses(coarse_codes, codes):
     return sum(coarse != code // 32 for coarse, code in zip(coarse_codes, codes))
 
 
-def calibrate_dc(changes, stimulus):
+def calibrate_dc(changes, stimulus, folder=None):
     levels, _, _, _ = stimulus
     if len(levels) != 4:
         raise MeasureError(f"calibrate_dc needs four DC levels, the stimulus has {len(levels)}")
@@ -134,26 +138,35 @@ def first_conversions(changes, count, skip=0):
     return samples[skip:skip + count], bus_at(changes, "gain_word", 10, done + CLOCK_S)
 
 
-def convert_sine(changes, stimulus):
+def convert_sine(changes, stimulus, folder=None):
     _, tone, count, _ = stimulus
     if tone is None or count is None:
         raise MeasureError("convert_sine needs a tone and a count in its stimulus")
     taken, word = first_conversions(changes, count)
+    times, codes = [s[0] for s in taken], [s[1] for s in taken]
     return {
-        "sine_error_lsb": worst_sine_residual([s[0] for s in taken], [s[1] for s in taken], tone),
+        "sine_error_lsb": worst_sine_residual(times, codes, tone),
+        "sine_rms_lsb": rms_sine_residual(times, codes, tone),
         "gain_word": word,
     }
 
 
-def supply_ripple(changes, stimulus):
+def supply_ripple(changes, stimulus, folder):
     _, _, count, skip = stimulus
     if count is None:
         raise MeasureError("supply_ripple needs a count in its stimulus")
     taken, word = first_conversions(changes, count, skip)
+    trace = Path(folder) / "supply.txt"
+    if not trace.exists():
+        raise MeasureError(f"{trace} is missing")
+    times, values = read_trace(trace.read_text())
+    amplitude, rise = ripple_shape(times, values, RIPPLE_PERIOD_S, taken[0][0])
     return {
         "spread_lsb": spread(s[1] for s in taken),
         "mean_code": sum(s[1] for s in taken) / count,
         "gain_word": word,
+        "core_ripple_mv": amplitude * 1e3,
+        "core_edge_ns": rise * 1e9,
     }
 
 
@@ -167,7 +180,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         changes, stimulus = load(args.folder)
-        figures = BENCHES[args.bench](changes, stimulus)
+        figures = BENCHES[args.bench](changes, stimulus, args.folder)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
