@@ -4,7 +4,7 @@ CONFIG := signoff/timber_twostep.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all check test test-python signoff converter gmid ripple-words crossings mismatch layout pictures clean
+.PHONY: all check test test-python signoff converter gmid ripple-words crossings mismatch solver-check layout pictures clean
 
 all: cosim layout
 
@@ -53,6 +53,10 @@ crossings: all
 mismatch: all
 	@status=0; $(SIGNOFF) sim -j 3 --out build/mismatch $(CONFIG) calibrate_dc --corner tt --samples 2 || status=$$?; \
 	for log in build/mismatch/spec/calibrate_dc/*/post.log; do echo "== $$log"; cat $$log; done; exit $$status
+
+# calibrate_dc at every corner at the decks' tolerances against reltol=1e-4 alone, outside CI
+solver-check: all
+	$(PYTHON) -m timber_twostep.solver_check --jobs $(JOBS)
 
 # drawn blocks, from the kit's PCells
 PYTHON_EXE ?= $(PYTHON)
