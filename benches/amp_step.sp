@@ -1,6 +1,6 @@
 Residue amplifier step from reset into amplification
 
-.param vdiff=0.064
+.param vdiff=0.0665
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
 * ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
@@ -29,8 +29,8 @@ ribias ibias 0 1meg
 cibias ibias 0 1p
 
 * INPUT
-* 64 mV at D1 = 16 leaves a residue of 39 mV. The closed-loop gain is 15.4 to 15.5 rather than 16,
-* so this gives an output step of at least 0.6 V at every corner. A larger step puts the outputs
+* 66.5 mV at D1 = 16 leaves a residue of 41.5 mV. The extracted amplifier's closed-loop gain is
+* 14.6 to 14.7 rather than 16, so this ends at 0.605 to 0.61 V. A larger step puts the outputs
 * beyond 0.53 plus or minus 0.3 V per side, where the cascodes leave saturation at ss_hot.
 vinp_source vinp_s 0 {0.6+vdiff/2}
 rvinp vinp_s vinp 50
@@ -98,6 +98,10 @@ end
 let settle_ns = (t_settled - 130n)*1e9
 echo "settle_ns = $&settle_ns"
 echo "final_v = $&final_v"
+if abs(final_v) < 0.6
+  echo "the output ends below 0.6 V, so the step is smaller than the row's"
+  quit 1
+end
 meas tran start_v find vout at=130n
 echo "start_v = $&start_v"
 meas tran supply_amps avg i(vsupply) from=140n to=160n
