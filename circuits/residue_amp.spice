@@ -9,8 +9,8 @@
 * INPUT PAIR AND TAIL
 * gm/ID 15.6 at L 0.5u, 2.8 uA/um (data/gmid/nmos_tt.csv): 4.3 mS, 560 MHz into the 1.2 pF of
 * fine DAC, CMFB, Cf and junctions; 50 um2 per side keeps the pair's own offset near 0.55 mV sigma
-xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
-xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
+xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=6 as=22.67p ad=17p ps=136.1u pd=102u
+xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=6 as=22.67p ad=17p ps=136.1u pd=102u
 * 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold. Drawn as 38
 * fingers, so that one finger is the replica's tail.
 xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
@@ -22,16 +22,19 @@ xm4 foldn vbp vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38 as=81.6p ad=77.52p ps=493
 
 * CASCODES
 * Each gate is driven by its own booster, which holds the source on the replica's level.
-* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA; 19 fingers like every replicated
-* device
-xm5 outp boostpp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
-xm6 outn boostpn foldn vdd sg13_lv_pmos w=120u l=0.3u ng=19 as=21.47p ad=21.47p ps=133.1u pd=133.1u
-* gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv)
-xm7 outp boostnp srcp vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
-xm8 outn boostnn srcn vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
+* gm/ID 18 at L 0.3u, 0.83 uA/um (data/gmid/pmos_tt.csv), 100 uA. Ten fingers of 12 um, the
+* widest that the PMOS model follows. They need not have the replica's width, because the booster
+* sets the gate.
+xm5 outp boostpp foldp vdd sg13_lv_pmos w=120u l=0.3u ng=10 as=24.48p ad=20.4p ps=148.1u pd=123.4u
+xm6 outn boostpn foldn vdd sg13_lv_pmos w=120u l=0.3u ng=10 as=24.48p ad=20.4p ps=148.1u pd=123.4u
+* gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv). Three 18 um fingers, whose lower
+* threshold the booster takes up.
+xm7 outp boostnp srcp vss sg13_lv_nmos w=54u l=0.5u ng=3 as=12.24p ad=12.24p ps=73.36u pd=73.36u
+xm8 outn boostnn srcn vss sg13_lv_nmos w=54u l=0.5u ng=3 as=12.24p ad=12.24p ps=73.36u pd=73.36u
 
 * OUTPUT SINKS
-* gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv); cmctl sets their current
+* gm/ID 18 at L 0.5u, 1.85 uA/um (data/gmid/nmos_tt.csv); cmctl sets their current. The 19
+* fingers have the width of xmr9, because the NMOS threshold moves with the finger width.
 xm9 srcp cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
 xm10 srcn cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=63.64u pd=63.64u
 
@@ -75,10 +78,10 @@ xmbp3 mirbp vcn mircbp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p p
 xmbp4 boostpp vcn mirobp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbp9 mircbp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbp10 mirobp mirbp vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
-xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
+xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
 xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbn2 foldsnu senseun tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
@@ -86,10 +89,10 @@ xmbn3 mirbn vcn mircbn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p p
 xmbn4 boostpn vcn mirobn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmbn9 mircbn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xmbn10 mirobn mirbn vss vss sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
-xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.18p ad=6.12p ps=56.04u pd=37.36u
+xmbn5 mirbn vcp foldrnu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmbn6 boostpn vcp foldsnu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmbn7 foldrnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
+xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
 
 * BOOSTER COMPENSATION
 * The second pole of each booster loop lies near 250 MHz. These capacitors bring the boosters'
@@ -154,9 +157,9 @@ xms6 outp reset_b outn vdd sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.
 * CONNECT SWITCHES
 * Below 2 kohm from 0.23 to 0.83 V at 1.065 V, which keeps the zero with Cf above 1 GHz
 xms7 outp connect_t fbp vss sg13_lv_nmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xms8 outp connect_b fbp vdd sg13_lv_pmos w=20u l=0.3u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xms8 outp connect_b fbp vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xms9 outn connect_t fbn vss sg13_lv_nmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xms10 outn connect_b fbn vdd sg13_lv_pmos w=20u l=0.3u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xms10 outn connect_b fbn vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
 * DRIVERS
 xmd1 reset_b reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

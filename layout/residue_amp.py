@@ -27,14 +27,14 @@ open_channel(block, TRACKS)
 # NMOS ROW
 # Input pair split in halves as D A B B A D about the axis, with the output short on the axis; the
 # dummies are shorted to vss.
-dummy = nmos("dummy", "vss", "vss", "vss", 20, 0.5, 2)
-pair_a = nmos("xm1", "foldp", "topp", "tail", 50, 0.5, 5)
-pair_b = nmos("xm2", "foldn", "topn", "tail", 50, 0.5, 5)
+dummy = nmos("dummy", "vss", "vss", "vss", 50 / 3, 0.5)
+pair_a = nmos("xm1", "foldp", "topp", "tail", 50, 0.5, 3)
+pair_b = nmos("xm2", "foldn", "topn", "tail", 50, 0.5, 3)
 row(block, "n",
     center=[dummy, pair_a, pair_b, nmos("xms5", "outp", "reset_t", "outn", 5, 0.3), pair_b, pair_a, dummy],
     pairs=[nmos("xm0", "tail", "ibias", "vss", 105, 0.5, 19),
            nmos("xmr1", "refp", "topp", "rtail", 2.63, 0.5),
-           nmos("xm7", "outp", "boostnp", "srcp", 54, 0.5, 19),
+           nmos("xm7", "outp", "boostnp", "srcp", 54, 0.5, 3),
            nmos("xm9", "srcp", "cmctl", "vss", 54, 0.5, 19),
            nmos("xmcp6", "boostnp", "vcn", "foldsp", 5.4, 0.5),
            nmos("xmcp8", "foldsp", "ibias", "vss", 11.25, 0.5),
@@ -70,7 +70,7 @@ row(block, "n",
 # PMOS ROW
 row(block, "p",
     center=[pmos("xms6", "outp", "reset_b", "outn", 10, 0.3)],
-    pairs=[pmos("xm5", "outp", "boostpp", "foldp", 120, 0.3, 19),
+    pairs=[pmos("xm5", "outp", "boostpp", "foldp", 120, 0.3, 10),
            pmos("xm3", "foldp", "vbp", "vdd", 456, 0.5, 38),
            pmos("xmcp4", "boostnp", "vcp", "mirocp", 8, 0.5),
            pmos("xmcp10", "mirocp", "mircp", "vdd", 4, 0.5),
@@ -79,10 +79,10 @@ row(block, "p",
            pmos("xmcp2", "foldsp", "senselp", "tailcp", 20, 0.5, 2),
            pmos("xmcp1", "foldrp", "refn", "tailcp", 20, 0.5, 2),
            pmos("xmcp0", "tailcp", "vbp", "vdd", 48, 0.5, 4),
-           pmos("xmbp6", "boostpp", "vcp", "foldspu", 12, 0.3, 2),
-           pmos("xmbp5", "mirbp", "vcp", "foldrpu", 12, 0.3, 2),
-           pmos("xmbp8", "foldspu", "vbp", "vdd", 36, 0.5, 4),
-           pmos("xmbp7", "foldrpu", "vbp", "vdd", 36, 0.5, 4),
+           pmos("xmbp6", "boostpp", "vcp", "foldspu", 12, 0.3),
+           pmos("xmbp5", "mirbp", "vcp", "foldrpu", 12, 0.3),
+           pmos("xmbp8", "foldspu", "vbp", "vdd", 36, 0.5, 3),
+           pmos("xmbp7", "foldrpu", "vbp", "vdd", 36, 0.5, 3),
            pmos("xms8", "outp", "connect_b", "fbp", 20, 0.3, 2),
            pmos("xms2", "fbp", "reset_b", "topp", 2, 0.5),
            cap("xcbpp", "boostpp", "vss", 10),
