@@ -338,3 +338,21 @@ No operating point with reltol=1e-3 in the block benches
    the same deck at ``1e-4`` gave 88.7 degrees. The looser tolerance is now set
    in ``benches/converter.inc`` alone, for the three whole-converter decks,
    and the block benches keep ``1e-4``.
+
+Fewer fingers in the drawn amplifier
+   Magic extracts every finger as its own transistor, and the 365 of the drawn
+   amplifier took most of the converter benches' time. The kit's models are
+   fitted up to 10 um a finger, and wider fingers change the devices. Above
+   about 15 um the PMOS threshold rises steeply, so the fold sources drawn as 12
+   fingers of 38 um carry 0.11 mA where 38 fingers of 12 um carry 1.29 mA at the
+   same bias. The NMOS threshold falls steadily with width, by 46 mV from
+   2.84 um to 19 um at L 0.5u, which moves the tail and the sinks away from the
+   replica's single fingers. On the schematic at tt, fingers of 25 to 40 um
+   left the amplifier with 10 to 12 dB of open-loop gain, and NMOS fingers of
+   25 to 35 um alone did the same. The tail, fold sources and sinks therefore
+   keep their fingers. The input pair (six of 16.7 um), the NMOS cascodes (three
+   of 18 um), and the PMOS cascodes and booster sources (12 um) have fewer, and
+   the amplifier extracts to 297 transistors. The lower boosters' outputs sit
+   about 44 mV lower, because the wider cascodes have a lower threshold. NMOS
+   fingers stay under 19 um, so that the channel end lies within the 20 um of
+   LU.b from the row's tap.
