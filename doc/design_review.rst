@@ -193,3 +193,85 @@ row says extracted, and the runs are listed in the README.
      - ``amp_step`` prints ``start_v`` (0.88 to 1.03 V); a firm reset from
        ``connect_b`` settled in 59.6 ns at ss_hot and was not adopted
        (pending ``firm_reset``).
+
+Review of the on-chip decoupling
+--------------------------------
+
+The decoupling block was reviewed before it was built, against the
+specification and the plan alone. The review worked every number by hand and
+ran nothing. It confirmed the resonances (503 MHz and 1.13 GHz), the
+characteristic impedances (3.16 and 7.07 ohm), the ripple transfer at 37 MHz
+(1.004) and the reference dip of the largest trial (25 mV, below 0.1 mV
+within about 1.4 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - The tanks were called critically damped, but with the source
+       resistance in the loop the damping ratio is 0.58 (vdd) and 0.57
+       (references), so the reference recovers with about 11 % overshoot.
+     - minor
+     - Wording corrected in ``doc/design_notes.rst``. The values stay, because
+       they give a flatter impedance.
+     - None needed.
+   * - DR21
+     - A larger decoupling could round the 1 ns ripple edges on the core's
+       supply and quietly soften the ripple row.
+     - serious
+     - ``supply_ripple`` averages the core's own ``vdd`` over the ripple
+       periods of its ten conversions and prints the peak-to-peak and the
+       10 to 90 % rise.
+     - Rows ``core_ripple`` (at least 29.7 mV) and ``core_ripple_edge`` (at
+       most 1.1 ns) at every corner.
+   * - DR22
+     - The CPU gain was measured with ideal capacitors in the bench on 600 ns
+       of ``calibrate_dc``, 200 ns of which is the supply ramp.
+     - serious
+     - The block is built from the kit's nMOS, MIM and silicided-poly
+       devices inside ``adc_core``.
+     - Whole ``calibrate_dc`` at tt with the block (runs in the README) and
+       ``make solver-check`` at every corner.
+   * - DR23
+     - Even with the block, a conversion period would cost about 1.2 CPU
+       minutes, twice the plan's 0.6, and CI would pass 200 CPU minutes.
+     - serious
+     - Presented as a partial gain. Fewer fingers in the drawn amplifier and
+       ``chgtol=1e-13`` in the whole-converter decks are the further steps.
+     - CPU minutes of the CI run in the README (``cpu_per_conversion``,
+       ``ci_time``).
+   * - DR24
+     - Gate leakage of a thin-oxide capacitor could reach 80 uA and eat the
+       analog power margin, or read zero if the model had gate current off.
+     - minor
+     - Leakage read from the kit's model, which has gate current on: 3.4 uA
+       at tt and 32 uA at ff_hot for the supply branch.
+     - ``analog_power`` in ``calibrate_dc`` includes it.
+   * - DR25
+     - The plan has no area line for about 35,000 um2 of decoupling.
+     - minor
+     - ``vrefp`` uses an nMOS capacitor instead of MIM, which leaves 9,600 um2
+       of gate and 13,300 um2 of MIM. Only ``vrefn`` at 0.2 V, below the
+       threshold, needs MIM.
+     - Area line in ``doc/design_notes.rst``; the block is not drawn.
+   * - DR26
+     - Reference settling has no line in the coarse error table.
+     - minor
+     - ``calibrate_dc`` prints the spread of ``vrefp - vrefn`` at the
+       comparator's rising clock edges over the four DC conversions.
+     - ``ref_spread_mv`` in ``calibrate_dc`` (printed, not yet a row).
+   * - DR27
+     - A damping resistor of less than one square is set mostly by its ends,
+       and its spread is wide.
+     - minor
+     - The kit's rsil model was used (3.3 ohm from 10 um by 3.5 um, 6.7 ohm
+       from 6 um by 4.5 um, ends included). A resistor 50 % low still gives a
+       damping ratio of about 0.33.
+     - Whole-converter runs at every corner use the model at the corner's
+       resistor setting.
