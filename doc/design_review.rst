@@ -265,7 +265,8 @@ within about 1.4 ns).
      - minor
      - ``calibrate_dc`` prints the spread of ``vrefp - vrefn`` at the
        comparator's rising clock edges over the four DC conversions.
-     - ``ref_spread_mv`` in ``calibrate_dc`` (printed, not yet a row).
+     - Row ``ref_spread`` (at most 0.1 mV) in ``calibrate_dc`` at every
+       corner. A whole run at tt gave 0.004 mV.
    * - DR27
      - A damping resistor of less than one square is set mostly by its ends,
        and its spread is wide.
