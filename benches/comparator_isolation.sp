@@ -7,6 +7,10 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd_l 0.5
 lsup vdd_l vdd 1n
 
+* ON-CHIP DECOUPLING
+* no references on this bench, so the reference branches are tied off
+xdecap vdd 0 0 0 decap
+
 * CLOCK AND CONTROLS
 vclk clock_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clock_src clock 50

@@ -4,6 +4,11 @@ comparator decision time for 0.2 mV on the coarse pair
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd_l 0.5
 lsup vdd_l vdd 1n
+
+* ON-CHIP DECOUPLING
+* no references on this bench, so the reference branches are tied off
+xdecap vdd 0 0 0 decap
+
 vcms vcm_src 0 0.6
 rcms vcm_src vcm 50
 vocms vocm_src 0 0.53
