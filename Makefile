@@ -24,14 +24,17 @@ signoff: all
 	@mkdir -p build/signoff_logs; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
+	  ( /usr/bin/time -o build/signoff_logs/$$name.time -f '%e %U %S' $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff_logs/$$name.status ) & \
 	  sleep 5; \
 	done; wait; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; cat build/signoff_logs/$$name.log; \
 	  [ "$$(cat build/signoff_logs/$$name.status)" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	cat build/signoff_logs/*.time | awk 'NF == 3 && $$1 ~ /^[0-9.]+$$/ { wall = $$1 > wall ? $$1 : wall; cpu += $$2 + $$3 } \
+	  END { printf "== sign-off: %.1f minutes, %.1f CPU minutes\n", wall / 60, cpu / 60 }'; exit $$status
 
 # whole converter on transistors at one corner, codes and figures
 converter: all
