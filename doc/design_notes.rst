@@ -227,6 +227,36 @@ Whole-converter runs 4.5 times over their CPU budget
    median step is 11 ps, and half of the points fall within 1 ns after a
    clock edge.
 
+Bond wires ringing against device capacitance
+   With the gain-boosted amplifier drawn and extracted, ``calibrate_dc`` took
+   37 to 43 minutes at each corner, about 3.3 CPU minutes a conversion period.
+   On the first 600 ns at tt, 85 % of the time went into PSP evaluation, and
+   the time points crowded after every clock edge and every reference switching
+   (up to 750 in 10 ns during the supply ramp, 300 in 10 ns while converting).
+   The cause was the bench's 1 nH on ``vdd`` and the references, which rang
+   at several GHz against the bare device capacitance. We compared, on the
+   same 600 ns (Newton iterations): 56,400 as drawn, 18,600 with the bond
+   wires removed, 21,000 with damped ideal decoupling, and 12,900 with that
+   decoupling and ``chgtol=1e-13``. ``chgtol=1e-12`` gave 10,900 but stopped
+   on a too small time step at 771 ns of a whole run. ``trtol=20`` changed
+   not a single point, and a 2 ns step limit or a ripple source without its
+   breakpoints at zero ripple gave about 5 % each, so they were left out. The
+   ``decap`` block (plan changes above) and ``chgtol=1e-13`` in
+   ``benches/converter.inc`` took the whole ``calibrate_dc`` at tt from about
+   40 to 12.4 CPU minutes with the same codes and gain word.
+
+Extracted amplifier with one transistor a finger
+   Capacitance extraction turns every gate finger into its own transistor, so
+   the amplifier's 87 devices became 365, more than half of the converter's
+   PSP instances. Drawing the big devices with fewer, wider fingers brought it
+   to 297. The kit's models are fitted only up to 10 um a finger. Above about
+   15 um the pMOS threshold rises steeply (456 um in 12 fingers carried
+   0.11 mA where 38 fingers carried 1.29 mA), and wider nMOS fingers lose
+   46 mV of threshold from 2.84 um to 19 um, which unbalances the tail, fold
+   sources and sinks against their single-finger replicas. Those devices keep
+   their fingers. The input pair, the cascodes and the booster sources moved
+   to 12 to 18 um fingers with every figure at tt within a few percent.
+
 Coarse SAR one code low after calibration
    After calibration, inputs 8.5 LSB above a coarse threshold converted with
    ``D1`` one low at tt, ss_hot and ff_hot. The waveforms of ``calibrate_dc``
