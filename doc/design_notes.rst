@@ -245,18 +245,6 @@ Bond wires ringing against device capacitance
    ``benches/converter.inc`` took the whole ``calibrate_dc`` at tt from about
    40 to 12.4 CPU minutes with the same codes and gain word.
 
-Extracted amplifier with one transistor a finger
-   Capacitance extraction turns every gate finger into its own transistor, so
-   the amplifier's 87 devices became 365, more than half of the converter's
-   PSP instances. Drawing the big devices with fewer, wider fingers brought it
-   to 297. The kit's models are fitted only up to 10 um a finger. Above about
-   15 um the pMOS threshold rises steeply (456 um in 12 fingers carried
-   0.11 mA where 38 fingers carried 1.29 mA), and wider nMOS fingers lose
-   46 mV of threshold from 2.84 um to 19 um, which unbalances the tail, fold
-   sources and sinks against their single-finger replicas. Those devices keep
-   their fingers. The input pair, the cascodes and the booster sources moved
-   to 12 to 18 um fingers with every figure at tt within a few percent.
-
 Coarse SAR one code low after calibration
    After calibration, inputs 8.5 LSB above a coarse threshold converted with
    ``D1`` one low at tt, ss_hot and ff_hot. The waveforms of ``calibrate_dc``
