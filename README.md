@@ -7,7 +7,8 @@ folded-cascode residue amplifier multiplies the residue by 16, and a 6-bit fine 
 half-step seventh decision converts it. The two stages overlap by one bit, so a
 coarse decision error of up to 12.5 mV is corrected in the output code, and the
 real inter-stage gain is measured at power-up and corrected digitally. The
-differential full scale is 1.6 V peak-to-peak.
+differential full scale is 1.6 V peak-to-peak. The supply and both references
+carry on-chip decoupling (`decap`), damped against their bond wires.
 
 ```
  vinp, vinn ─►┌────────────┐ topp, topn ┌─────────────┐ outp, outn ┌───────────┐
