@@ -48,13 +48,13 @@ Mismatch
 It ran once at commit cdc4a79 (extracted amplifier and CMFB, decoupling
 block), beside the nominal run:
 
-========== ============ =========== ============= ==========
-Run        Codes        dc_error    coarse_misses Gain word
-========== ============ =========== ============= ==========
-nominal    40 360 660 980  0 LSB    0             298
-seed 1     41 361 661 981  1 LSB    0             297
-seed 2     39 359 658 978  2 LSB    0             300
-========== ============ =========== ============= ==========
+=========== ================= ========== ============= =========
+Run         Codes             dc_error   coarse_misses Gain word
+=========== ================= ========== ============= =========
+nominal     40, 360, 660, 980 0 LSB      0             298
+seed 1      41, 361, 661, 981 1 LSB      0             297
+seed 2      39, 359, 658, 978 2 LSB      0             300
+=========== ================= ========== ============= =========
 
 Every coarse code is the ideal one with both seeds. The errors are an offset
 common to the four inputs (one and about one and a half LSB), which the
