@@ -51,6 +51,45 @@ On-chip decoupling
    and 32 uA at ff_hot (kit model, gate current on). Every bench that feeds
    the blocks through the bond wires carries the same block.
 
+Coarse error budget
+-------------------
+
+Every line is referred to the converter input through the measured summing-node
+attenuation of 0.682 (``comparator_offset`` at tt, extracted amplifier and
+CMFB in the load). The comparator line is three times the offset sigma over 20
+seeds at tt referred to the input (1.23 mV, row
+``comparator_offset_input_sigma``). The unselected pair's line is the row's
+0.5 mV at the gates, although ``comparator_isolation`` finds no shift at any
+corner. The reference line is the row ``ref_spread``, against 0.0045 mV
+measured. The other lines are the plan's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coarse error source
+     - At the converter input
+   * - comparator offset, 3 sigma
+     - 3.69 mV
+   * - threshold moved by the unselected pair (0.5 mV at the gates)
+     - 0.73 mV
+   * - amplifier offset, 3 sigma
+     - 2.88 mV
+   * - coarse settling
+     - 1.0 mV
+   * - comparator noise and kickback
+     - 1.2 mV
+   * - supply ripple
+     - 1.8 mV
+   * - reference settling at the clock edge
+     - 0.1 mV
+   * - total, against 12.0 mV and 12.5 mV of redundancy
+     - 11.4 mV
+
+The comparator's sigma at the gates fell from 1.28 mV to 0.84 mV once the
+offset bench carried the decoupling block. Without it the bond wire rang
+against the bare supply after every clock edge, and the ringing moved the
+decision near the threshold from seed to seed.
+
 Coarse decisions after calibration
 ----------------------------------
 
