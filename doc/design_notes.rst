@@ -85,10 +85,12 @@ measured. The other lines are the plan's.
    * - total, against 12.0 mV and 12.5 mV of redundancy
      - 11.4 mV
 
-The comparator's sigma at the gates fell from 1.28 mV to 0.84 mV once the
-offset bench carried the decoupling block. Without it the bond wire rang
-against the bare supply after every clock edge, and the ringing moved the
-decision near the threshold from seed to seed.
+The comparator's sigma at the gates fell from 1.28 mV (R5) to 0.84 mV once
+the offset bench carried the decoupling block, which stops the bond wire from
+ringing against the bare supply after every clock edge. The added devices also
+change the mismatch draws of every seed, so the two sets of 20 seeds are
+different samples, and how much of the drop the quieter supply explains has
+not been separated.
 
 Coarse decisions after calibration
 ----------------------------------
