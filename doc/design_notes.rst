@@ -284,7 +284,24 @@ Bond wires ringing against device capacitance
    breakpoints at zero ripple gave about 5 % each, so they were left out. The
    ``decap`` block (plan changes above) and ``chgtol=1e-13`` in
    ``benches/converter.inc`` took the whole ``calibrate_dc`` at tt from about
-   40 to 12.4 CPU minutes with the same codes and gain word.
+   40 to 12.4 CPU minutes with the same codes and gain word as
+   ``reltol=1e-3`` alone.
+
+Gain word one count apart between tolerances
+   ``make solver-check`` ran ``calibrate_dc`` at every corner with the
+   whole-converter decks' tolerances and with ``reltol=1e-4`` alone (commit
+   cdc4a79). Every code and every ``D1`` and ``D2`` agreed, but the gain word
+   came out one count lower at three corners:
+
+   .. include:: solver_check_table.rst
+
+   ``reltol=1e-3`` alone gave 298, 298, 320 and 300, so each setting lands on
+   one side or the other of a rounding step of the word (a count is 0.33 %,
+   against the 1.5 % of ``model_agreement``). The plan keeps the looser
+   tolerance only where the word stays exactly the same, which it does not,
+   and ``reltol=1e-4`` would take the whole-converter runs to about 2.4 times
+   their CPU time. The decks keep ``reltol=1e-3 chgtol=1e-13``, and the
+   difference stays listed in ``signoff/pending`` (``reltol_equality``).
 
 Coarse SAR one code low after calibration
    After calibration, inputs 8.5 LSB above a coarse threshold converted with
