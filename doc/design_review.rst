@@ -276,3 +276,68 @@ within about 1.4 ns).
        damping ratio of about 0.33.
      - Whole-converter runs at every corner use the model at the corner's
        resistor setting.
+
+Review of the CMFB refresh phases
+---------------------------------
+
+The ordered refresh phases of the CMFB were reviewed against the
+specification and the plan alone, after they were drawn and before they were
+merged. The review ran nothing. It found the non-overlapping plate phases
+sound, the normal conversion's 60 ns between the fall of ``refresh`` and the
+release of reset ample even for a slow chain, and the added power negligible
+(about 1 uW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR28
+     - The cmctl-side plate switches are wider than the cmbias side to offset
+       the common-mode rise from reset to amplification. Channel charge
+       follows the overdrive, which changes by about 2.5 times across the
+       corners, so the trim cannot track a rise whose source is not known.
+       ``cmfb_startup`` prints magnitudes at one instant, which can hide a
+       sign change.
+     - serious
+     - Find the source of the rise, or return to symmetric switches with
+       dummies.
+     - ``cmfb_startup`` at every corner (in CI). Signed errors, the crossings
+       and the mismatch seeds are not run (pending ``cmfb_trim``).
+   * - DR29
+     - The order of the plate and output-side switches rests on the
+       difference of two gate delays, which shrinks at ff_hot and moves with
+       load, and the cmctl dummy keeps its own phase.
+     - serious
+     - Take the output-side phase from the release phase, so the chain sets
+       the order, and drive the dummy from the complement of the same phase.
+     - A block bench measuring the gap between the gates at ff_hot, at ff
+       and 1.08 V and under the ripple (pending ``cmfb_phase_order``).
+   * - DR30
+     - The shield of the plate tracks adds capacitance to ``cmctl`` and
+       couples its own net onto the plates.
+     - minor
+     - The shield net is stated in the layout and the rows that depend on the
+       loop are rerun on the new extraction.
+     - ``cmfb_phase_margin``, ``ripple_spread`` and the ``cmfb_startup`` rows
+       at every corner in CI.
+   * - DR31
+     - The nMOS preset switch on ``cmctl`` at L 0.3 um passes about 0.45 V
+       with little overdrive at ss_cold and the ripple trough.
+     - minor
+     - A transmission gate, and a preset bench from both rails after the
+       shortest reset.
+     - Not built (pending ``cmfb_preset_margin``).
+   * - DR32
+     - The chain delays the moment a plate takes ``cmctl``. In a calibration
+       frame the kick could land in the amplification window at ss_cold and
+       show up as a gain-word error.
+     - minor
+     - Check that ``cmctl`` has settled before each forced amplification.
+     - ``calibrate_dc`` at ss_cold gives the same gain word as the other
+       corners within one count (in CI); the eight frames' common mode is not
+       compared (pending ``cmfb_frame_settling``).
