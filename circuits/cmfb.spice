@@ -16,13 +16,12 @@ xs1 rap refresh_b outp vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.
 xs2 rap refresh_t outp vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs3 ran refresh_b outn vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4 ran refresh_t outn vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cmctl sits near 0.3 to 0.45 V, so an nmos alone is on; minimum size for little charge on cmctl
-xs5 rbp refresh_b cmctl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs6 rbn refresh_b cmctl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Half-size dummies on the opposite phase take back the channel charge that xs5, xs6 and xs13 leave
-* on cmctl when they open, which otherwise settles as a common-mode error.
-xs14 cmctl refresh_t cmctl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs15 cmctl preset_b cmctl vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* 0.2 um wider than xs11 and xs12, so the charge they take off the plates every cycle offsets the
+* common-mode rise from reset to amplification (4 to 7 mV, largest at ff_hot like the charge)
+xs5 rbp to_cmctl cmctl vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xs6 rbn to_cmctl cmctl vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+* xs5 and xs6 together; returns the charge they draw from cmctl at the first refresh after preset
+xs14 cmctl to_cmbias cmctl vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * REFRESH SIDE SWITCHES
 * vocm at 0.53 V is mid-rail at 1.08 V: transmission gates at L 0.3u for the lower threshold
@@ -30,26 +29,49 @@ xs7 rap refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.
 xs8 rap refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs9 ran refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs10 ran refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs11 rbp refresh_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs12 rbn refresh_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs16 rbp refresh_b rbp vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xs17 rbn refresh_b rbn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* minimum size; cmbias sits near 0.3 to 0.45 V, so an nmos alone is on
+xs11 rbp to_cmbias cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs12 rbn to_cmbias cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRESET SWITCHES
 * While the controller is in reset, cmctl is held on cmbias and both outputs on vocm, so the sense
-* capacitors start with the charge of the balanced loop. The output gates are wide because the
-* amplifier's common-mode current imbalance flows through them, about 6 uA before the loop runs.
-xs13 cmctl preset_t cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs18 outp preset_t vocm vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-xs19 outp preset_b vocm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
-xs20 outn preset_t vocm vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-xs21 outn preset_b vocm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+* capacitors start with the charge of the balanced loop.
+* L 0.3u for the lower threshold: at 0.13u the switch barely conducted near 0.45 V at ss_cold
+xs13 cmctl preset_t cmbias vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a little over half of xs13, whose charge goes mostly to the larger cmctl side at release; at 0.5 um
+* the block benches of signoff/cmfb.toml found no operating point at tt and ss_hot
+xs15 cmctl preset_b cmctl vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wide for the amplifier's common-mode current imbalance before the loop runs (about 6 uA), and
+* at L 0.3u, so they still hold the outputs near 0.53 V at ss_cold
+xs18 outp preset_t vocm vss sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xs19 outp preset_b vocm vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xs20 outn preset_t vocm vss sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xs21 outn preset_b vocm vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
-* DRIVERS
-xd1 refresh_b refresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2 refresh_b refresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* REFRESH PHASES
+* A plate's switch to cmctl or cmbias must open before any output-side switch moves and close after
+* they all have, so that the plate carries only the charge of its own two switches. to_cmbias falls
+* two gates after refresh, one ahead of refresh_b, and to_cmctl falls one gate after refresh. Each
+* rises only after the output side has switched, so the plates never join cmctl and cmbias at once.
+xd1 early_b refresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2 early_b refresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd9 early_t early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd10 early_t early_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd11 refresh_b early_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd12 refresh_b early_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd3 refresh_t refresh_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd4 refresh_t refresh_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each gate is a NOR whose pmos takes its source from an earlier inverter that is high exactly when
+* the gate may rise, so no node of the gate floats in either steady state (a series pmos pair left a
+* floating node that stopped the operating point).
+xd13 to_cmbias early_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd14 to_cmbias refresh_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd16 to_cmbias refresh_b early_t vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd17 to_cmctl refresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd18 to_cmctl refresh_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd20 to_cmctl refresh_t early_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PRESET DRIVERS
 xd5 preset_b preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd6 preset_b preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd7 preset_t preset_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

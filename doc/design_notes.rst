@@ -355,3 +355,100 @@ No operating point with reltol=1e-3 in the block benches
    the same deck at ``1e-4`` gave 88.7 degrees. The looser tolerance is now set
    in ``benches/converter.inc`` alone, for the three whole-converter decks,
    and the block benches keep ``1e-4``.
+
+CMFB preset too weak at ss_cold
+   The first amplification after a preset start was 62.7 mV high at ss_cold
+   (extracted blocks, ``cmfb_startup``), and the preloaded and calibration
+   starts agreed to 3 uV, so the error was set before the first clock edge.
+   The waveforms showed the preset failing before its release at 300 ns.
+   ``cmctl`` was still 6.3 mV below ``cmbias`` at 299 ns and settling with a
+   time constant near 65 ns, and both outputs sat 74 mV above ``vocm``, because
+   ``xs13`` and the output preset gates at L 0.13 um barely conduct near 0.45 V
+   and 0.53 V at 1.08 V and -40 C. The sense capacitors therefore started
+   80 mV off their balanced charge, the outputs went to 95 mV after release,
+   and the first refresh took off only 40 % of it. ``xs13`` is now 1 um at
+   L 0.3 um with a 0.5 um dummy, and the output preset gates are at L 0.3 um.
+   At 299 ns ``cmctl`` is within 0.1 mV of ``cmbias`` and the outputs 5 mV
+   below ``vocm``, and the first amplification is 4.1 mV off at ss_cold.
+
+Settled CMFB error from the refresh edges
+   The settled error was 9.45 mV low at ss_cold and 24.5 mV high at ff_hot
+   (extracted). Reading the waveforms cycle by cycle separated three parts.
+
+   * ``cmctl`` settles 2.0 to 2.4 mV below ``cmbias`` at every corner (replica
+     error), which the CMFB passes to the outputs.
+   * The common mode rises by 4.1 mV (ss_cold) to 6.7 mV (ff_hot) from reset
+     to amplification, with ``cmctl`` moving by 0.8 mV. The CMFB samples in
+     reset and cannot see this rise.
+   * The refresh edges left a charge on the refresh plates equivalent to
+     +11 mV at ss_cold and -20 mV at ff_hot. At the falling edge of
+     ``refresh``, ``refresh_b`` rose before ``refresh_t`` fell, so ``rbp``
+     and ``rbn`` joined ``cmctl`` while still on ``cmbias``. In that overlap
+     the output-side gates pulled ``rap`` from 0.53 V down to 0.19 V and
+     back, and ``cmbias`` dipped by 128 mV at ff_hot. The charge left on
+     the plates depended on where each threshold fell on the edges, so its
+     sign changed between the corners.
+
+   The plate switches now have their own phases, ``to_cmbias`` and
+   ``to_cmctl``, from two NOR gates on a four-inverter chain. The switch that
+   releases a plate opens before any output-side gate moves, and the one that
+   takes it closes after, so each plate carries only the charge of its own
+   two switches and the kick of the output side never reaches it. The
+   dummies on the plates were removed, and the ``cmctl`` dummy follows
+   ``to_cmbias``. In the layout the plate tracks lie between ``cmctl`` and
+   ``cmbias`` with ``vss`` above, and no refresh line crosses them. The
+   extracted plates couple 0.32 and 0.26 fF to ``to_cmbias``, the same to
+   ``to_cmctl`` and nothing to the other lines. Attempts, with the extracted
+   amplifier:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CMFB
+        - First, ss_cold
+        - Settled, ss_cold
+        - First, ff_hot
+        - Settled, ff_hot
+      * - Before (drawn)
+        - 62.8 mV
+        - -9.45 mV
+        - -1.12 mV
+        - 24.5 mV
+      * - Ordered phases, plate switches all 0.5 um (schematic)
+        - -0.51 mV
+        - 2.73 mV
+        - 6.07 mV
+        - 4.93 mV
+      * - ``xs5`` and ``xs6`` at 0.7 um (schematic)
+        -
+        -
+        - 6.44 mV
+        - -0.90 mV
+      * - The same, drawn
+        - -4.16 mV
+        - -0.73 mV
+        - 0.86 mV
+        - 2.49 mV
+
+   With equal switches the settled error at ff_hot was at the limit, because
+   the rise into amplification adds to the replica error there. ``xs5`` and
+   ``xs6`` are 0.2 um wider than ``xs11`` and ``xs12``, so the plates leave
+   ``cmctl`` with a little more channel charge than they bring from
+   ``cmbias``. That pulls the common mode down by an amount that grows with
+   the gate overdrive, like the rise (5.8 mV at ff_hot on the schematic).
+
+Operating point of the block benches
+   A NOR gate with two pmos in series leaves its middle node floating when
+   both inputs are high, and ``cmfb_stability`` then found no operating point
+   at tt. The NOR gates now take their pmos source from the earlier inverter
+   (``early_t`` for ``to_cmbias``, ``early_b`` for ``to_cmctl``), which is
+   high exactly when the gate may rise, so every node is driven in both steady
+   states. ``signoff/cmfb.toml``, whose ``cmfb_stability`` runs the schematic
+   amplifier, still found none at tt and ss_hot. The same deck converged with
+   the comparator taken out, or with a nodeset on the comparator's output
+   latch (``q`` and ``qb``), and it also converged after any of several
+   small changes in the CMFB that do not touch the operating point (the
+   length of the preset gates, or the output preset gates as one device of
+   two fingers). The comparator's NOR latch has two stable states and
+   none is preferred in DC, so the gmin and source stepping of these
+   benches can fail after a change anywhere in the deck.
