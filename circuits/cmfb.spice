@@ -16,11 +16,11 @@ xs1 rap refresh_b outp vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.
 xs2 rap refresh_t outp vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs3 ran refresh_b outn vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4 ran refresh_t outn vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.2 um wider than xs11 and xs12, so the charge they take off the plates every cycle offsets the
-* common-mode rise from reset to amplification (4 to 7 mV, largest at ff_hot like the charge)
+* 0.2 um over xs11 and xs12, so the extra plate charge offsets the common-mode rise into amplification,
+* which grows with the overdrive as the charge does (4 to 7 mV)
 xs5 rbp to_cmctl cmctl vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xs6 rbn to_cmctl cmctl vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-* xs5 and xs6 together; returns the charge they draw from cmctl at the first refresh after preset
+* xs5 and xs6 together, returns the charge they draw from cmctl at the first refresh after preset
 xs14 cmctl to_cmbias cmctl vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * REFRESH SIDE SWITCHES
@@ -29,17 +29,17 @@ xs7 rap refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.
 xs8 rap refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs9 ran refresh_t vocm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs10 ran refresh_b vocm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* minimum size; cmbias sits near 0.3 to 0.45 V, so an nmos alone is on
+* minimum size, and an nmos alone is on at cmbias (0.3 to 0.45 V)
 xs11 rbp to_cmbias cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs12 rbn to_cmbias cmbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRESET SWITCHES
 * While the controller is in reset, cmctl is held on cmbias and both outputs on vocm, so the sense
 * capacitors start with the charge of the balanced loop.
-* L 0.3u for the lower threshold: at 0.13u the switch barely conducted near 0.45 V at ss_cold
+* L 0.3u for the lower threshold, since at 0.13u it barely conducted near 0.45 V at ss_cold
 xs13 cmctl preset_t cmbias vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* a little over half of xs13, whose charge goes mostly to the larger cmctl side at release; at 0.5 um
-* the block benches of signoff/cmfb.toml found no operating point at tt and ss_hot
+* about half of xs13, 0.6 um because at 0.5 um the benches of signoff/cmfb.toml found no operating
+* point at tt and ss_hot (the comparator's latch, see the design notes)
 xs15 cmctl preset_b cmctl vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * wide for the amplifier's common-mode current imbalance before the loop runs (about 6 uA), and
 * at L 0.3u, so they still hold the outputs near 0.53 V at ss_cold

@@ -367,9 +367,9 @@ CMFB preset too weak at ss_cold
    and 0.53 V at 1.08 V and -40 C. The sense capacitors therefore started
    80 mV off their balanced charge, the outputs went to 95 mV after release,
    and the first refresh took off only 40 % of it. ``xs13`` is now 1 um at
-   L 0.3 um with a 0.5 um dummy, and the output preset gates are at L 0.3 um.
+   L 0.3 um with a 0.6 um dummy, and the output preset gates are at L 0.3 um.
    At 299 ns ``cmctl`` is within 0.1 mV of ``cmbias`` and the outputs 5 mV
-   below ``vocm``, and the first amplification is 4.1 mV off at ss_cold.
+   below ``vocm``, and the first amplification is 4.7 mV off at ss_cold.
 
 Settled CMFB error from the refresh edges
    The settled error was 9.45 mV low at ss_cold and 24.5 mV high at ff_hot
@@ -437,6 +437,40 @@ Settled CMFB error from the refresh edges
    ``cmbias``. That pulls the common mode down by an amount that grows with
    the gate overdrive, like the rise (5.8 mV at ff_hot on the schematic).
 
+   With the drawn CMFB as it stands (``xs15`` at 0.6 um, below) the extracted
+   blocks give, in ``cmfb_startup``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - First, preload
+        - First, calibration
+        - Settled
+        - ``cmfb_phase_margin``
+      * - tt
+        - 2.56 mV
+        - 2.57 mV
+        - 0.75 mV
+        - 85.4 deg
+      * - ss_cold
+        - 4.70 mV
+        - 4.70 mV
+        - 0.75 mV
+        - 86.8 deg
+      * - ss_hot
+        - 6.19 mV
+        - 6.15 mV
+        - 2.09 mV
+        - 86.4 deg
+      * - ff_hot
+        - 0.70 mV
+        - 0.69 mV
+        - 1.49 mV
+        - 83.6 deg
+
+   The phase margin was 85.0 degrees at tt before the change.
+
 Operating point of the block benches
    A NOR gate with two pmos in series leaves its middle node floating when
    both inputs are high, and ``cmfb_stability`` then found no operating point
@@ -452,3 +486,8 @@ Operating point of the block benches
    two fingers). The comparator's NOR latch has two stable states and
    none is preferred in DC, so the gmin and source stepping of these
    benches can fail after a change anywhere in the deck.
+   ``xs15`` is now 0.6 um in place of 0.5 um, and with it an operating
+   point of every block bench that holds the comparator converged at every
+   corner in both configurations without the transient fallback. That
+   settles the present layout only. A defined latch state in DC, in the
+   comparator or its benches, would remove the hazard.
