@@ -480,10 +480,10 @@ Operating point of the block benches
    states. ``signoff/cmfb.toml``, whose ``cmfb_stability`` runs the schematic
    amplifier, still found none at tt and ss_hot. The same deck converged with
    the comparator taken out, or with a nodeset on the comparator's output
-   latch (``q`` and ``qb``), and it also converged after any of several
-   small changes in the CMFB that do not touch the operating point (the
-   length of the preset gates, or the output preset gates as one device of
-   two fingers). The comparator's NOR latch has two stable states and
+   latch (``q`` and ``qb``). Small changes in the CMFB that do not touch the
+   operating point (the length of the preset gates, the width of a dummy, the
+   output preset gates as one device of two fingers) made it converge at some
+   corners and fail at others. The comparator's NOR latch has two stable states and
    none is preferred in DC, so the gmin and source stepping of these
    benches can fail after a change anywhere in the deck.
    ``xs15`` is now 0.6 um in place of 0.5 um, and with it an operating
