@@ -344,7 +344,8 @@ let thresholds = vector(4) * 0
 let failures = 0
 
 * LADDER PASS
-* The threshold lies between the inputs of the last low and the first high decision.
+* The threshold lies between the inputs of the last low and the first high decision. A first value
+* of -1 marks a failed measure; a low decision can settle a few nV below zero at ss_cold.
 tran 0.5n 820n
 let vin_coarse = v(coarsep) - v(coarsen)
 let vin_fine = v(finep) - v(finen)
@@ -359,7 +360,7 @@ repeat 4
   let t_flip = -1
   meas tran first find v(decision) at=$&probe
   meas tran t_flip when v(decision)=$&half rise=1 from=$&t_from to=$&t_to
-  if t_flip < 0 or first < 0 or first > half
+  if t_flip < 0 or first < -0.5 or first > half
     echo "segment $&k: no flip over the ladder"
     let failures = failures + 1
   else
@@ -416,7 +417,7 @@ repeat 4
   let t_flip = -1
   meas tran first find v(decision) at=$&probe
   meas tran t_flip when v(decision)=$&half rise=1 from=$&t_from to=$&t_to
-  if t_flip < 0 or first < 0 or first > half
+  if t_flip < 0 or first < -0.5 or first > half
     echo "segment $&k: threshold outside its bracket"
     let failures = failures + 1
   else

@@ -128,7 +128,7 @@ let first = -1
 let t_flip = -1
 meas tran first find v(decision) at=29n
 meas tran t_flip when v(decision)=$&half rise=1 from=26n
-if t_flip < 0 or first < 0 or first > half
+if t_flip < 0 or first < -0.5 or first > half
   echo "threshold outside the fine ramp"
   quit 1
 end
