@@ -102,32 +102,40 @@ open item with its reason.
 
 ## CPU time
 
-R5 had not finished when this was written. By then its runs had taken about
-560 CPU minutes and about 95 minutes on 8 cores, far over the 30 minutes and
-150 CPU minutes that CI aims at and past the 200 CPU minutes that a 2-core
-machine can finish in CI's 120 minutes (`ci_time` in `signoff/pending`).
-`supply_ripple` at tt passed its 80-minute time-out. Since R5 the three
-configurations run side by side, `supply_ripple` simulates 2.37 us instead of
-3.97 us, the CMFB start-up bench runs at `reltol=1e-3` (its figures at tt moved
-by at most 0.13 mV), and the whole-converter time-outs are 80 to 115 minutes.
-The whole-converter decks run at `reltol=1e-3`, which gave the same codes and
-gain word as `1e-4` on the first converter at 2.4 times less CPU. Wall minutes
-of the longest runs in R5, with eight runs sharing the cores (CPU time was
-about 93 % of the wall time):
+The whole `.ci/run` of R10 (a clean clone of 768b545, 8 cores, empty HOME)
+took 46.6 minutes and 282 CPU minutes, 280.5 of them in `signoff run`
+(`make signoff` prints both figures for its three configurations). That is
+inside CI's 120-minute limit on 8 cores but over the 30 minutes and
+150 CPU minutes that CI aims at, and over the 200 CPU minutes that a 2-core
+machine can finish in 120 minutes (`ci_time` in `signoff/pending`). For part
+of R10 two other `calibrate_dc` runs shared the machine, so its wall time is a
+little long. The landed CI of R5's commits had taken 89 minutes on 8 cores.
 
-| Run | Simulated | Minutes |
+| Configuration | Minutes | CPU minutes |
 |---|---|---|
-| `convert_sine` at tt | 4.85 us | 85.9 |
-| `supply_ripple` at ss_cold, ss_hot | 3.97 us | 77.9, 71.8 |
-| `calibrate_dc` at each corner | 2.45 us | 36.7 to 42.9 |
-| `cmfb_startup` at each corner | 4.09 us | about 20 |
-| `comparator_offset`, each of 20 seeds | transient | 5 to 8 |
-| `amp_psrr`, all 40 runs | AC | 16.4 in all |
+| `signoff/timber_twostep.toml` | 45.2 | 275 |
+| `signoff/residue_amp.toml` | 2.4 | 4.1 |
+| `signoff/cmfb.toml` | 0.7 | 1.3 |
 
-The drawn amplifier has 115 transistors against the first one's 40, and with
-its extracted netlist each time point costs about 2.3 times as much as in the
-first converter, so the whole-converter runs take about 3.3 CPU minutes a
-conversion period against the 0.6 of the plan (`cpu_per_conversion`).
+Three changes brought the whole-converter runs from about 3.3 to about 0.9
+CPU minutes a conversion period (`calibrate_dc` at tt: about 40 CPU minutes in
+R5, 11.5 to 12.4 now, from `signoff sim` runs beside other work):
+
+- The bond wires rang against the bare supply and references after every
+  clock edge, and the decoupling block damps them (2.7 times fewer Newton
+  iterations on the first 600 ns).
+- `chgtol=1e-13` with `reltol=1e-3` in `benches/converter.inc` (1.7 times).
+  `make solver-check` found every code equal to `reltol=1e-4` at every corner,
+  but the gain word one count lower at three of them (`reltol_equality`).
+- The drawn amplifier extracts to 297 transistors instead of 365.
+
+The comparator benches gained the decoupling block too (`comparator_isolation`
+2.0 instead of 3.4 CPU minutes a run, `comparator_offset` 2.1 instead of 5 to 8
+a seed). What remains is dominated by the whole converter (nine runs of 2.37 to
+4.85 us, about 115 CPU minutes), the 20 seeds of `comparator_offset` (about
+43), the 24 runs of `comparator_isolation` with its planted fault (about 45)
+and `cmfb_startup` (about 25). `cpu_per_conversion` stays pending at about
+0.9 CPU minutes against the plan's 0.6.
 
 ## A conversion on transistors
 
