@@ -162,29 +162,31 @@ row says extracted, and the runs are listed in the README.
      - Replica of the tail and fold node, charge-cancelling dummies on
        ``cmctl`` and the refresh plates, preset in reset.
      - ``cmfb_startup`` rows ``cmfb_first_preload``,
-       ``cmfb_first_calibration`` and ``cmfb_settled`` (met at tt and
-       ss_hot, missed at ss_cold and, for the settled error, at ff_hot and on
-       the extracted CMFB at ss_hot, pending); ``supply_ripple`` keeps its
-       warm-up conversions until then.
+       ``cmfb_first_calibration`` and ``cmfb_settled``, met at every corner on
+       the extracted blocks in R10 once the preset gates were lengthened and
+       the plate switches got ordered phases (DR28 to DR32). ``supply_ripple``
+       takes its ten conversions from the first.
    * - DR17
      - The coarse error table was referred at an attenuation of 0.84, but the
        summing nodes measured 0.65, so it added up to 13.65 mV.
      - serious
      - Every line referred through the measured attenuation, comparator
        sigma at most 1.45 mV at the input.
-     - ``comparator_offset`` prints the attenuation (0.684 with the drawn
-       amplifier) and row ``comparator_offset_input_sigma`` (1.87 mV over 20
-       seeds in R5, 1.491 mV with the first amplifier, missed, pending).
+     - ``comparator_offset`` prints the attenuation (0.682 with the drawn
+       amplifier) and row ``comparator_offset_input_sigma`` (1.76 mV over 20
+       seeds in R10, 1.23 mV with the CMFB before its phase change and
+       1.87 mV in R5, each a different draw of seeds, missed, pending).
    * - DR18
      - The landed CI took 380 CPU minutes, which a 2-core machine cannot
        finish in 120 minutes.
      - serious
      - ``reltol=1e-3``, shorter block benches, CMFB start-up apart from its
        loop-gain bench.
-     - ``reltol=1e-3`` gave the same codes and gain word as ``1e-4`` at
-       ss_cold on the first converter, and the whole-converter decks use it;
-       the revised circuit's comparison is pending. CPU minutes of the CI run in the
-       README; ``ci_time`` and ``cpu_per_conversion`` pending.
+     - ``make solver-check`` on the revised circuit: every code equal to
+       ``reltol=1e-4`` at every corner, the gain word one count lower at three
+       corners (pending ``reltol_equality``). R10 took 46.6 minutes and 282
+       CPU minutes on 8 cores (README); ``ci_time`` and ``cpu_per_conversion``
+       pending.
    * - DR19
      - The amplifier's shorted outputs still sat 0.96 V apart when connect
        rose, farther than ``amp_step`` started.
