@@ -30,75 +30,58 @@ carry on-chip decoupling (`decap`), damped against their bond wires.
 
 ## Results
 
-The figures below come from the CI run R5 (a whole `.ci/run` on a clean clone
-of cdf5e98, which had not finished when this was written and did not pass,
-see CPU time), unless the Run column names another. The residue amplifier and the
-CMFB are drawn (`layout/`), DRC clean and LVS matched, and every bench of
+The figures below come from the CI run R11, a whole `.ci/run` on a clean clone
+of f1016ab with an empty HOME. The residue amplifier and the CMFB are drawn
+(`layout/`), DRC clean and LVS matched, and every bench of
 `signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
 only), so a figure of a bench that contains them is marked extracted. The other
-blocks are schematics with junction areas and estimated wire loads. The model
-does not exist yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+blocks, the decoupling block among them, are schematics with junction areas and
+estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V,
+85 C).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
-|---|---|---|---|---|---|---|---|---|
-| calibration_conversions | at most 8 conversions | 6.88 | 6.88 | 6.88 | 6.88 | extracted | R5 | met |
-| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R5 | met |
-| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R5 | met |
-| analog_power | at most 2.1 mW at tt | 1.61 | 1.22 | 1.34 | 2.03 | extracted | R5 | met |
-| convert_typical | at most 2 LSB at tt | 1.14 | | | | extracted | R5 | met |
-| ripple_spread | at most 2 LSB | time-out | 0 | 0 | not finished | extracted | R5 | met where measured; the tt run passed its 80-minute time-out |
-| amp_phase_margin | at least 60 deg | 88.8 | 92.3 | 89.5 | 88.5 | extracted | R5 | met |
-| amp_settling | at most 40 ns | 24.3 | 32.2 | 33.8 | 8.9 | extracted | R5 | met, at a 0.57 V step (pending `amp_step_amplitude`) |
-| cmfb_phase_margin | at least 55 deg | 85.0 | 86.8 | 85.7 | 83.4 | extracted | R5 | met |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | 51.8 | 52.5 | 50.6 | 51.1 | extracted | R5 | met |
-| model_sndr | at least 57 dB | | | | | | | no model yet, pending |
-| model_agreement | at most 1.5 % | | | | | | | no model yet, pending |
-| logic_bench, logic_reset, logic slack and routing | | | | | | | | not built, pending |
-| amp_loop_gain (DR15) | at least 40 dB | 48.4 | 52.2 | 42.3 | 41.7 | extracted | R5 | met |
-| amp_booster_margin (DR15) | at least 60 deg | 66.2 | 64.0 | 69.1 | 65.5 | extracted | R5 | met |
-| amp_gain_droop (DR3) | at most 2 % | 0.13 | 0.02 | 0.46 | 0.47 | extracted | R5 | met |
-| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 45.4 | | | | extracted | R5 | missed, pending |
-| cmfb_first_preload (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | 1.3 | extracted | R5 | missed at ss_cold, pending |
-| cmfb_first_calibration (DR16) | at most 20 mV | 4.3 | 62.7 | 8.7 | 1.3 | extracted | R5 | missed at ss_cold, pending |
-| cmfb_settled (DR16) | at most 5 mV | 5.74 | 9.32 | 2.47 | 23.4 | extracted | R5 | missed, pending |
-| tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R5 | met |
-| comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R8 | met |
-| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0 | 0 | 0 | 0 | schematic | R8 | met (below the bench's 0.06 to 0.37 mV step) |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.28 | | | | schematic comparator, extracted amplifier load | R5 | met (1.031 in R8 with the first amplifier) |
-| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.87 | | | | schematic comparator, extracted amplifier load | R5 | missed, pending (1.491 in R8) |
+RESULTS_TABLE
 
-The drawn blocks, from the same run:
+The model rows (`model_sndr`, `model_agreement`) and the logic rows
+(`logic_bench`, `logic_reset`, slack and routing) have no bench yet and are
+pending.
+
+The drawn blocks (R11):
 
 | Cell | DRC | LVS | Area | Extracted wiring |
 |---|---|---|---|---|
-| residue_amp | 0 errors | match | 27,249 um2 (388.5 um by 70.1 um) | 1546 fF |
-| cmfb | 0 errors | match | 5,471 um2 (129.3 um by 42.3 um) | 219 fF |
+| residue_amp | DRC_AMP | LVS_AMP | AREA_AMP um2 (357.3 um by 76.9 um) | WIRE_AMP fF |
+| cmfb | DRC_CMFB | LVS_CMFB | AREA_CMFB um2 (148.5 um by 47.1 um) | WIRE_CMFB fF |
 
-The planted faults `comparator_select_phase` (a fine select switch driven from
-the wrong phase, caught by `comparator_isolation`) and `mim_bottom_via` (the
-Via4 under the feedback capacitors' bottom plates left out, caught by LVS) are
-each caught when planted in a copy (R8 and R9); R5 had not reached its fault stage when this was written. `signoff/residue_amp.toml` and `signoff/cmfb.toml` cannot judge
-their own rows yet, because their benches load the block with the undrawn
-DACs and comparator; both rows are met on the extracted blocks in
-`signoff/timber_twostep.toml` above.
+The residue amplifier extracts to 297 transistors. The
+planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
+bottom plates left out, caught by LVS) and `comparator_select_phase` (a fine
+select switch driven from the wrong phase, caught by `comparator_isolation`)
+are run by `signoff run` on a copy. FAULTS_TEXT `signoff/residue_amp.toml` and
+`signoff/cmfb.toml` cannot judge their own rows, because their benches load
+the block with the undrawn DACs and comparator; both rows are met on the
+extracted blocks in `signoff/timber_twostep.toml` above.
 
-The gain words that calibration measures are 298 (tt), 297 (ss_cold), 320
-(ss_hot) and 300 (ff_hot) in eighth fine steps (R5, `calibrate_dc`). The tt word
-is the controller's reset value, and `supply_ripple` preloads each corner's
-word from `benches/ripple_words.inc`. R5 still preloaded the first converter's
-words (279, 270, 267, 280), which moves a mid-scale code by much less than an
-LSB, and skipped eight conversions where `supply_ripple` now skips none. The
-stretch rows of the model are not measured yet. `signoff/pending` lists every
-open item with its reason.
+The gain words that calibration measures are 298 (tt), 298 (ss_cold), 321
+(ss_hot) and 299 (ff_hot) in eighth fine steps (R10, `calibrate_dc`). The tt
+word is the controller's reset value, and `supply_ripple` preloads each
+corner's word from `benches/ripple_words.inc`. At `reltol=1e-4` the words come
+out one count higher at tt, ss_cold and ff_hot with every code the same
+(R12, `doc/design_notes.rst`). Two mismatch seeds at tt give dc_error 1 and
+2 LSB, no coarse miss and words 297 and 300 (R13, `doc/crossings.rst`).
+`signoff/pending` lists every open item with its reason.
 
 | Run | Command | Circuits at |
 |---|---|---|
-| R5 | `.ci/run` (`make check`, whole `signoff run` of the three configurations) on a clean clone, 8 cores, stopped before its end with the session | cdf5e98 |
+| R5 | `.ci/run` on a clean clone, stopped before its end | cdf5e98 |
 | R6 | `make crossings` (`doc/crossings.rst`) | cdf5e98 |
 | R7 | `signoff sim` of `calibrate_dc` at ss_cold with four sets of simulator options (`doc/design_notes.rst`) | fed7c1f |
 | R8 | `signoff sim` of the comparator benches at every corner, with the first amplifier in the offset bench's load, and the comparator fault on a copy | 6216486 |
 | R9 | `signoff run --only faults` on a copy of `signoff/residue_amp.toml` with the layout fault | 4d8a09f |
+| R10 | `.ci/run` on a clean clone, 8 cores; SIGNOFF FAIL on `comparator_isolation` at ss_cold and on `comparator_offset_input_sigma`, both then mended or listed | 768b545 |
+| R11 | `.ci/run` on a clean clone, 8 cores | f1016ab |
+| R12 | `make solver-check` (`doc/solver_check_table.rst`) | cdc4a79 |
+| R13 | `make mismatch` | cdc4a79 |
 
 ## CPU time
 
