@@ -154,8 +154,11 @@ make check            # build, unit and controller tests, then signoff run
 residue amplifier and the CMFB into `build/gds/`, and `make pictures` renders
 the two layout pictures in `doc/`. `make crossings` runs the short block benches
 at the crossings of the supply, temperature and passive ranges
-(`doc/crossings.rst`), and `make mismatch` runs `calibrate_dc` at tt with two
-fixed mismatch seeds. Neither is part of CI. `.ci/run` installs the Python
+(`doc/crossings.rst`), `make mismatch` runs `calibrate_dc` at tt with two
+fixed mismatch seeds, and `make solver-check` runs `calibrate_dc` at every
+corner with the whole-converter decks' tolerances and at `reltol=1e-4`, and
+compares the codes and gain words (`doc/solver_check_table.rst`). None of them
+is part of CI. `.ci/run` installs the Python
 packages and runs `make check`, which is the project's test command.
 
 ## Tools
@@ -176,7 +179,7 @@ blocks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `layout/` | KLayout scripts that draw the residue amplifier and the CMFB from the kit's PCells |
 | `rtl/` | the controller and its cosimulation wrapper |
 | `benches/` | ngspice decks, one for each row, and the crossings configuration |
-| `timber_twostep/` | gm/ID tables, measurements, the whole-converter report and the crossings table |
+| `timber_twostep/` | gm/ID tables, measurements, the whole-converter report, the crossings table and the solver check |
 | `data/gmid/` | gm/ID tables generated from the kit by `make gmid` |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `doc/` | timing, controller, design notes, design review, crossings and layout pictures |
