@@ -57,19 +57,19 @@ Coarse error budget
 Every line is referred to the converter input through the measured summing-node
 attenuation of 0.682 (``comparator_offset`` at tt, extracted amplifier and
 CMFB in the load). The comparator line is three times the offset sigma over 20
-seeds at tt referred to the input (1.23 mV, row
-``comparator_offset_input_sigma``). The unselected pair's line is the row's
-0.5 mV at the gates, although ``comparator_isolation`` finds no shift at any
-corner. The reference line is the row ``ref_spread``, against 0.0045 mV
-measured. The other lines are the plan's.
+seeds at tt referred to the input (row ``comparator_offset_input_sigma``). The
+unselected pair's line is the row's 0.5 mV at the gates, although
+``comparator_isolation`` finds no shift at any corner. The reference line is
+the row ``ref_spread``, against 0.0045 mV measured. The other lines are the
+plan's.
 
 .. list-table::
    :header-rows: 1
 
    * - Coarse error source
      - At the converter input
-   * - comparator offset, 3 sigma
-     - 3.69 mV
+   * - comparator offset, 3 sigma (1.76 mV sigma, R10)
+     - 5.29 mV
    * - threshold moved by the unselected pair (0.5 mV at the gates)
      - 0.73 mV
    * - amplifier offset, 3 sigma
@@ -83,14 +83,16 @@ measured. The other lines are the plan's.
    * - reference settling at the clock edge
      - 0.1 mV
    * - total, against 12.0 mV and 12.5 mV of redundancy
-     - 11.4 mV
+     - 13.0 mV
 
-The comparator's sigma at the gates fell from 1.28 mV (R5) to 0.84 mV once
-the offset bench carried the decoupling block, which stops the bond wire from
-ringing against the bare supply after every clock edge. The added devices also
-change the mismatch draws of every seed, so the two sets of 20 seeds are
-different samples, and how much of the drop the quieter supply explains has
-not been separated.
+The table does not close. The comparator's sigma over 20 seeds has come out
+1.87 mV (R5), 1.23 mV (``signoff sim`` at commit cdc4a79, before the CMFB's
+phase change) and 1.76 mV (R10) at the input. Every added or removed device
+moves the mismatch draws of all seeds, so these are different samples of 20,
+and the sigma sits near the 1.45 mV that the table needs. The lines add three
+sigmas linearly, which overstates a sum of independent errors, but the table
+is the plan's rule. ``calibrate_dc`` saw no coarse miss at any corner or with
+the two seeds of ``make mismatch``.
 
 Coarse decisions after calibration
 ----------------------------------
