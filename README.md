@@ -50,8 +50,8 @@ The drawn blocks (R11):
 
 | Cell | DRC | LVS | Area | Extracted wiring |
 |---|---|---|---|---|
-| residue_amp | DRC_AMP | LVS_AMP | AREA_AMP um2 (357.3 um by 76.9 um) | WIRE_AMP fF |
-| cmfb | DRC_CMFB | LVS_CMFB | AREA_CMFB um2 (148.5 um by 47.1 um) | WIRE_CMFB fF |
+| residue_amp | 0 errors | match (99 devices) | 27,473 um2 (357.3 um by 76.9 um) | 1469 fF |
+| cmfb | 0 errors | match (41 devices) | 6,996 um2 (148.5 um by 47.1 um) | 306 fF |
 
 The residue amplifier extracts to 297 transistors. The
 planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
