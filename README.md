@@ -63,7 +63,7 @@ the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
 
 The gain words that calibration measures are 298 (tt), 298 (ss_cold), 321
-(ss_hot) and 299 (ff_hot) in eighth fine steps (R10, `calibrate_dc`). The tt
+(ss_hot) and 299 (ff_hot) in eighth fine steps (R10 and R11, `calibrate_dc`). The tt
 word is the controller's reset value, and `supply_ripple` preloads each
 corner's word from `benches/ripple_words.inc`. At `reltol=1e-4` the words come
 out one count higher at tt, ss_cold and ff_hot with every code the same
@@ -122,17 +122,18 @@ and `cmfb_startup` (about 25). `cpu_per_conversion` stays pending at about
 
 ## A conversion on transistors
 
-`make converter` prints each conversion of `calibrate_dc`. At tt (R5):
+`make converter` prints each conversion of `calibrate_dc`. At tt (R11):
 
 ```
 conversion at   1645.3 ns: D1  1 D2  47 code   40
 conversion at   1845.3 ns: D1 11 D2  46 code  360
 conversion at   2045.3 ns: D1 20 D2  73 code  660
 conversion at   2245.3 ns: D1 30 D2  74 code  980
-cal_conversions = 6.87596
+cal_conversions = 6.87606
 dc_error_lsb = 0
 coarse_misses = 0
 gain_word = 298
+word_error = 0
 ```
 
 The inputs sit at the centres of codes 40, 360, 660 and 980, 8 to 20 LSB from
