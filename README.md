@@ -40,7 +40,31 @@ estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V,
 85 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
+|---|---|---|---|---|---|---|---|---|
+| calibration_conversions | at most 8 conversions | 6.88 | 6.88 | 6.88 | 6.88 | extracted | R11 | met |
+| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R11 | met |
+| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R11 | met |
+| analog_power | at most 2.1 mW at tt | 1.62 |  |  |  | extracted | R11 | met |
+| ref_spread (DR26) | at most 0.1 mV | 0.0037 | 0.0024 | 0.0045 | 0.0039 | extracted | R11 | met |
+| convert_typical | at most 2 LSB at tt | running |  |  |  | extracted | R11 | R11 still running when written |
+| ripple_spread | at most 2 LSB | 0 | 0 | 0 | running | extracted | R11 | R11 still running when written |
+| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | running | extracted | R11 | R11 still running when written |
+| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | running | extracted | R11 | R11 still running when written |
+| amp_phase_margin | at least 60 deg | 89.0 | 92.4 | 89.8 | 88.8 | extracted | R11 | met |
+| amp_settling (0.6 V step) | at most 40 ns | 22.5 | 32.4 | 33.9 | 12.4 | extracted | R11 | met |
+| cmfb_phase_margin | at least 55 deg | 85.7 | 87.2 | 86.8 | 83.7 | extracted | R11 | met |
+| amp_psrr (worst of 10 seeds) | at least 40 dB | running | running | running | running | extracted | R11 | R11 still running when written |
+| amp_loop_gain (DR15) | at least 40 dB | 49.4 | 53.7 | 43.0 | 42.0 | extracted | R11 | met |
+| amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | running | extracted | R11 | R11 still running when written |
+| amp_gain_droop (DR3) | at most 2 % | running | running | running | running | extracted | R11 | R11 still running when written |
+| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | running | running | running | running | extracted | R11 | R11 still running when written |
+| cmfb_first_preload (DR16) | at most 20 mV | running | running | running | running | extracted | R11 | R11 still running when written |
+| cmfb_first_calibration (DR16) | at most 20 mV | running | running | running | running | extracted | R11 | R11 still running when written |
+| cmfb_settled (DR16) | at most 5 mV | running | running | running | running | extracted | R11 | R11 still running when written |
+| tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R11 | met |
+| comparator_decision | at most 5 ns | running | running | running | running | schematic | R11 | R11 still running when written |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | running | running | running | running | schematic | R11 | R11 still running when written |
 
 The model rows (`model_sndr`, `model_agreement`) and the logic rows
 (`logic_bench`, `logic_reset`, slack and routing) have no bench yet and are
@@ -57,7 +81,7 @@ The residue amplifier extracts to 297 transistors. The
 planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
 bottom plates left out, caught by LVS) and `comparator_select_phase` (a fine
 select switch driven from the wrong phase, caught by `comparator_isolation`)
-are run by `signoff run` on a copy. FAULTS_TEXT `signoff/residue_amp.toml` and
+are run by `signoff run` on a copy. R11 caught the layout fault; the comparator fault had not run when this was written. `signoff/residue_amp.toml` and
 `signoff/cmfb.toml` cannot judge their own rows, because their benches load
 the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
