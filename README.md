@@ -47,24 +47,26 @@ estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
 | coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R11 | met |
 | analog_power | at most 2.1 mW at tt | 1.62 |  |  |  | extracted | R11 | met |
 | ref_spread (DR26) | at most 0.1 mV | 0.0037 | 0.0024 | 0.0045 | 0.0039 | extracted | R11 | met |
-| convert_typical | at most 2 LSB at tt | running |  |  |  | extracted | R11 | R11 still running when written |
-| ripple_spread | at most 2 LSB | 0 | 0 | 0 | running | extracted | R11 | R11 still running when written |
-| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | running | extracted | R11 | R11 still running when written |
-| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | running | extracted | R11 | R11 still running when written |
+| convert_typical | at most 2 LSB at tt | 1.04 |  |  |  | extracted | R11 | met |
+| ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R11 | met |
+| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R11 | met |
+| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | 0.74 | extracted | R11 | met |
 | amp_phase_margin | at least 60 deg | 89.0 | 92.4 | 89.8 | 88.8 | extracted | R11 | met |
 | amp_settling (0.6 V step) | at most 40 ns | 22.5 | 32.4 | 33.9 | 12.4 | extracted | R11 | met |
 | cmfb_phase_margin | at least 55 deg | 85.7 | 87.2 | 86.8 | 83.7 | extracted | R11 | met |
 | amp_psrr (worst of 10 seeds) | at least 40 dB | running | running | running | running | extracted | R11 | R11 still running when written |
 | amp_loop_gain (DR15) | at least 40 dB | 49.4 | 53.7 | 43.0 | 42.0 | extracted | R11 | met |
-| amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | running | extracted | R11 | R11 still running when written |
-| amp_gain_droop (DR3) | at most 2 % | running | running | running | running | extracted | R11 | R11 still running when written |
+| amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | 65.0 | extracted | R11 | met |
+| amp_gain_droop (DR3) | at most 2 % | 0.12 | 0.04 | 0.39 | 0.45 | extracted | R11 | met |
 | amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | running | running | running | running | extracted | R11 | R11 still running when written |
-| cmfb_first_preload (DR16) | at most 20 mV | running | running | running | running | extracted | R11 | R11 still running when written |
-| cmfb_first_calibration (DR16) | at most 20 mV | running | running | running | running | extracted | R11 | R11 still running when written |
-| cmfb_settled (DR16) | at most 5 mV | running | running | running | running | extracted | R11 | R11 still running when written |
+| cmfb_first_preload (DR16) | at most 20 mV | 7.65 | 10.14 | 12.53 | 6.39 | extracted | R11 | met |
+| cmfb_first_calibration (DR16) | at most 20 mV | 7.66 | 10.14 | 12.49 | 6.38 | extracted | R11 | met |
+| cmfb_settled (DR16) | at most 5 mV | 3.07 | 2.69 | 4.45 | 0.92 | extracted | R11 | met |
 | tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R11 | met |
-| comparator_decision | at most 5 ns | running | running | running | running | schematic | R11 | R11 still running when written |
-| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | running | running | running | running | schematic | R11 | R11 still running when written |
+| comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R11 | met |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0.18 | 0.00 | 0.00 | 0.00 | schematic | R11 | met |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.21 | | | | schematic comparator, extracted amplifier and CMFB load | R11 | met |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.76 | | | | schematic comparator, extracted amplifier and CMFB load | R11 | missed, pending |
 
 The model rows (`model_sndr`, `model_agreement`) and the logic rows
 (`logic_bench`, `logic_reset`, slack and routing) have no bench yet and are
