@@ -54,11 +54,11 @@ estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
 | amp_phase_margin | at least 60 deg | 89.0 | 92.4 | 89.8 | 88.8 | extracted | R11 | met |
 | amp_settling (0.6 V step) | at most 40 ns | 22.5 | 32.4 | 33.9 | 12.4 | extracted | R11 | met |
 | cmfb_phase_margin | at least 55 deg | 85.7 | 87.2 | 86.8 | 83.7 | extracted | R11 | met |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | running | running | running | running | extracted | R11 | R11 still running when written |
+| amp_psrr (worst of 10 seeds) | at least 40 dB | not run | not run | not run | not run | extracted | R11 | incomplete |
 | amp_loop_gain (DR15) | at least 40 dB | 49.4 | 53.7 | 43.0 | 42.0 | extracted | R11 | met |
 | amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | 65.0 | extracted | R11 | met |
 | amp_gain_droop (DR3) | at most 2 % | 0.12 | 0.04 | 0.39 | 0.45 | extracted | R11 | met |
-| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | running | running | running | running | extracted | R11 | R11 still running when written |
+| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | not run | not run | not run | not run | extracted | R11 | incomplete |
 | cmfb_first_preload (DR16) | at most 20 mV | 7.65 | 10.14 | 12.53 | 6.39 | extracted | R11 | met |
 | cmfb_first_calibration (DR16) | at most 20 mV | 7.66 | 10.14 | 12.49 | 6.38 | extracted | R11 | met |
 | cmfb_settled (DR16) | at most 5 mV | 3.07 | 2.69 | 4.45 | 0.92 | extracted | R11 | met |
@@ -83,7 +83,7 @@ The residue amplifier extracts to 297 transistors. The
 planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
 bottom plates left out, caught by LVS) and `comparator_select_phase` (a fine
 select switch driven from the wrong phase, caught by `comparator_isolation`)
-are run by `signoff run` on a copy. R11 caught the layout fault; the comparator fault had not run when this was written. `signoff/residue_amp.toml` and
+are run by `signoff run` on a copy. R11 caught both. `signoff/residue_amp.toml` and
 `signoff/cmfb.toml` cannot judge their own rows, because their benches load
 the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
@@ -111,8 +111,10 @@ out one count higher at tt, ss_cold and ff_hot with every code the same
 
 ## CPU time
 
-The whole `.ci/run` of R10 (a clean clone of 768b545, 8 cores, empty HOME)
-took 46.6 minutes and 282 CPU minutes, 280.5 of them in `signoff run`
+The whole `.ci/run` of R11 (a clean clone of f1016ab, 8 cores, empty HOME)
+passed with SIGNOFF OPEN on all three configurations in 40.7 minutes and
+290 CPU minutes, 289.1 of them in `signoff run`. R10 had taken 46.6 minutes
+and 282 CPU minutes
 (`make signoff` prints both figures for its three configurations). That is
 inside CI's 120-minute limit on 8 cores but over the 30 minutes and
 150 CPU minutes that CI aims at, and over the 200 CPU minutes that a 2-core
