@@ -54,11 +54,11 @@ estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
 | amp_phase_margin | at least 60 deg | 89.0 | 92.4 | 89.8 | 88.8 | extracted | R11 | met |
 | amp_settling (0.6 V step) | at most 40 ns | 22.5 | 32.4 | 33.9 | 12.4 | extracted | R11 | met |
 | cmfb_phase_margin | at least 55 deg | 85.7 | 87.2 | 86.8 | 83.7 | extracted | R11 | met |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | not run | not run | not run | not run | extracted | R11 | incomplete |
+| amp_psrr (worst of 10 seeds) | at least 40 dB | 47.7 | 49.4 | 45.8 | 46.4 | extracted | R11 | met |
 | amp_loop_gain (DR15) | at least 40 dB | 49.4 | 53.7 | 43.0 | 42.0 | extracted | R11 | met |
 | amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | 65.0 | extracted | R11 | met |
 | amp_gain_droop (DR3) | at most 2 % | 0.12 | 0.04 | 0.39 | 0.45 | extracted | R11 | met |
-| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | not run | not run | not run | not run | extracted | R11 | incomplete |
+| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 39.8 | 41.9 | 37.9 | 38.0 | extracted | R11 | missed, pending |
 | cmfb_first_preload (DR16) | at most 20 mV | 7.65 | 10.14 | 12.53 | 6.39 | extracted | R11 | met |
 | cmfb_first_calibration (DR16) | at most 20 mV | 7.66 | 10.14 | 12.49 | 6.38 | extracted | R11 | met |
 | cmfb_settled (DR16) | at most 5 mV | 3.07 | 2.69 | 4.45 | 0.92 | extracted | R11 | met |
