@@ -2,9 +2,10 @@
 
 * Decks set t_release, preload and ripple, and define corner_word().
 
-* Looser tolerances here alone: reltol=1e-3 and chgtol=1e-13 gave the codes and gain word of
-* reltol=1e-4 in a whole calibrate_dc at several times less CPU, but the block benches lose their
-* operating point at ss_cold at reltol=1e-3. chgtol=1e-12 stopped on a too small time step.
+* Looser tolerances here alone: reltol=1e-3 and chgtol=1e-13 gave every code of reltol=1e-4 in a
+* whole calibrate_dc at each corner at several times less CPU, with the gain word one count lower
+* at three corners (make solver-check). The block benches lose their operating point at ss_cold at
+* reltol=1e-3, and chgtol=1e-12 stopped on a too small time step.
 .options reltol=1e-3 chgtol=1e-13
 .param half={vdd/2}
 .param ramp=200n
