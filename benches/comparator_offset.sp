@@ -1,9 +1,11 @@
 comparator offset on the coarse pair, at its gates and referred to the converter input
 
-.param center=0 span=24m
-
 * Nodes that only hold charge leak too little at ss_cold to pin the operating point.
 .options rshunt=1e12
+
+* The kit's default tolerances: over five seeds at tt, the thresholds lay within 16 uV of a run at
+* reltol=1e-5, against a sigma of about 1.2 mV. chgtol=1e-13 moved them by up to 41 uV and stopped
+* on a too small time step at ss_cold, and trtol=20 moved them by up to 0.11 mV.
 
 * SUPPLIES, REFERENCES AND BIAS
 vsupply supply 0 {vdd}
@@ -39,15 +41,22 @@ rhigh high_s high 50
 vlow low_s 0 0
 rlow low_s low 50
 
-* INPUT RAMP
-* The input falls across the span from 20 ns to 20 ns + length. The coarse pair sits on topn and
-* topp as in the converter, so its input rises while the tracked input falls.
-.param length=80n
-vinp_source vinp_s 0 pwl(0 0.6 16n 0.6 16.1n {0.6-center/2+span/4} 20n {0.6-center/2+span/4}
-+ {20e-9+length} {0.6-center/2-span/4})
+* INPUT SEARCH
+* The differential input is v(search), which starts at zero and moves after each decision from
+* 25 ns on by half the previous step towards the threshold: 6 mV, 3 mV and so on, nine steps in
+* all, so ten decisions bracket a threshold within plus or minus 12 mV to 23 uV. A step is taken
+* from 8.4 ns to 9.5 ns into the clock period, after the decision of the falling edge at 5 ns and
+* before the next reset, and the input settles for 5.5 ns before the next decision. The coarse
+* pair sits on topn and topp as in the converter, so its input rises while the tracked input
+* falls, and a high decision lowers the input.
+vwindow window 0 pulse(0 1 8.4n 100p 100p 0.9n 10n)
+csearch search 0 1p
+bsearch 0 search i = 1p * 12m / 1n * v(window) * u(time - 25n)
++ * pow(2, -1 - floor((time - 25n) / 10n))
++ * (v(decision) > v(vdd) / 2 ? -1 : 1)
+bvinp vinp_s 0 v = 0.6 - v(search) / 2
 rvinp vinp_s vinp 50
-vinn_source vinn_s 0 pwl(0 0.6 16n 0.6 16.1n {0.6+center/2-span/4} 20n {0.6+center/2-span/4}
-+ {20e-9+length} {0.6+center/2+span/4})
+bvinn vinn_s 0 v = 0.6 + v(search) / 2
 rvinn vinn_s vinn 50
 
 * BLOCKS ON THE SUMMING NODES
@@ -82,64 +91,62 @@ bhold cmctl 0 i=(1-u(time))*(v(cmctl)-v(aid))
 .control
 set num_threads=1
 save v(topp) v(topn) v(vinp) v(vinn) v(decision) v(vdd)
-
-* COARSE PASS
-* 24 mV of input in steps of 3 mV. The first high decision fixes the centre of the fine pass.
-tran 0.5n 102n
+tran 0.5n 120n
 let gates = v(topn) - v(topp)
 let input = v(vinn) - v(vinp)
 meas tran supply find v(vdd) at=20n
 let half = supply / 2
-let t_first = -1
-meas tran t_first when v(decision)=$&half rise=1 from=26n
-if t_first < 0
-  echo "no flip over the coarse ramp"
+
+* DECISIONS
+* Gates and input at each falling clock edge, and the decision 4.5 ns later. The threshold lies
+* between the lowest gate voltage decided high and the highest decided low. The attenuation is
+* the slope of a straight-line fit of the gates against the input over the ten decisions.
+let lowest_high = 1
+let highest_low = -1
+let sum_x = 0
+let sum_y = 0
+let sum_xx = 0
+let sum_xy = 0
+let failures = 0
+let k = 0
+repeat 10
+  let edge = 25n + k * 10n
+  let probe = edge + 4.5n
+  let gate_at = -10
+  let input_at = -10
+  let decided = -10
+  meas tran gate_at find gates at=$&edge
+  meas tran input_at find input at=$&edge
+  meas tran decided find v(decision) at=$&probe
+  if gate_at < -1 or input_at < -1 or decided < -0.5
+    echo "decision $&k: no value"
+    let failures = failures + 1
+  end
+  if decided > half
+    if gate_at < lowest_high
+      let lowest_high = gate_at
+    end
+  else
+    if gate_at > highest_low
+      let highest_low = gate_at
+    end
+  end
+  let sum_x = sum_x + input_at
+  let sum_y = sum_y + gate_at
+  let sum_xx = sum_xx + input_at * input_at
+  let sum_xy = sum_xy + input_at * gate_at
+  let k = k + 1
+end
+if failures > 0
   quit 1
 end
-let edge = floor((t_first - 5n) / 10n) * 10n + 5n
-let input_high = 0
-meas tran input_high find input at=$&edge
-
-* Attenuation from the gates' ramp against the input's, both read with the clock high
-let gates_start = 0
-let gates_end = 0
-let input_start = 0
-let input_end = 0
-meas tran gates_start find gates at=24n
-meas tran gates_end find gates at=94n
-meas tran input_start find input at=24n
-meas tran input_end find input at=94n
-let attenuation = (gates_end - gates_start) / (input_end - input_start)
-let ramp_center = input_high - 1.5m
-set attenuation_found = "$&attenuation"
-alterparam center=$&ramp_center
-alterparam span=3.6m
-alterparam length=100n
-reset
-
-* FINE PASS
-* 3.6 mV of input in steps of 0.36 mV
-tran 0.5n 122n
-let attenuation = $attenuation_found
-let gates = v(topn) - v(topp)
-meas tran supply_fine find v(vdd) at=20n
-let half = supply_fine / 2
-let first = -1
-let t_flip = -1
-meas tran first find v(decision) at=29n
-meas tran t_flip when v(decision)=$&half rise=1 from=26n
-if t_flip < 0 or first < -0.5 or first > half
-  echo "threshold outside the fine ramp"
+if lowest_high > 0.999 or highest_low < -0.999
+  echo "every decision the same: threshold outside plus or minus 12 mV of input"
   quit 1
 end
-let edge = floor((t_flip - 5n) / 10n) * 10n + 5n
-let before = edge - 10n
-let gates_high = 0
-let gates_low = 0
-meas tran gates_high find gates at=$&edge
-meas tran gates_low find gates at=$&before
-let offset_mv = (gates_high + gates_low) / 2 * 1e3
-let step_mv = (gates_high - gates_low) * 1e3
+let attenuation = (10 * sum_xy - sum_x * sum_y) / (10 * sum_xx - sum_x * sum_x)
+let offset_mv = (lowest_high + highest_low) / 2 * 1e3
+let step_mv = (lowest_high - highest_low) * 1e3
 let offset_input_mv = offset_mv / attenuation
 echo "offset_mv = $&offset_mv"
 echo "attenuation = $&attenuation"

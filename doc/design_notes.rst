@@ -348,8 +348,24 @@ Comparator hysteresis of 0.6 mV
    0.6 mV lower than a ramp from above. The comparator without select switches
    does the same, precharging the pair drains with PMOS alone left 0.5 mV, and
    the supply's 1 nH moves the rising threshold by 0.2 mV. The cause is not
-   isolated. The offset benches always ramp upward, so their figures include
-   it.
+   isolated. ``comparator_isolation`` always ramps upward, so its thresholds
+   include it. ``comparator_offset`` now searches by halving steps, so its last
+   decisions alternate and its threshold lies inside that band (see below).
+
+Offset bench CPU time
+   ``comparator_offset`` ramped its input in two passes, a coarse one of 3 mV
+   steps and a fine one of 0.36 mV steps (224 ns, two operating points, 54 CPU
+   seconds a seed at tt beside one other run). A behavioural source now moves
+   the input after each decision by half the previous step towards the
+   threshold, so ten decisions bracket it within plus or minus 12 mV to 4 to
+   41 uV (120 ns, 33 CPU seconds). The attenuation is the slope of a
+   straight-line fit over the ten decisions. Over the same 20 seeds at tt
+   (``signoff sim ... --samples 20``) the sigma is 1.2185 mV at the gates and
+   1.781 mV at the input, against 1.21 and 1.76 mV with the ramps in R11. At
+   reltol=1e-4 the thresholds of five seeds lay within 16 uV of a run at
+   reltol=1e-5; ``chgtol=1e-13`` moved them by up to 41 uV and stopped on a
+   too small time step at ss_cold, and ``trtol=20`` moved them by up to
+   0.11 mV, so the deck keeps the kit's tolerances.
 
 Isolation bench windows too narrow
    With ramps of plus or minus 6 mV, the select switch driven from the wrong
