@@ -86,7 +86,7 @@ set num_threads=1
 alterparam vdiff = 0.0535
 reset
 save v(outp) v(outn)
-tran 0.1n 172n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -95,7 +95,7 @@ destroy all
 alterparam vdiff = -0.0035
 reset
 save v(outp) v(outn)
-tran 0.1n 172n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -104,7 +104,7 @@ destroy all
 alterparam vdiff = 0.068
 reset
 save v(outp) v(outn)
-tran 0.1n 172n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -113,7 +113,7 @@ destroy all
 alterparam vdiff = -0.018
 reset
 save v(outp) v(outn)
-tran 0.1n 172n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
