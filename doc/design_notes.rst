@@ -583,6 +583,36 @@ Settled CMFB error from the refresh edges
 
    The phase margin was 85.0 degrees at tt before the change.
 
+Supply rejection of 38 to 42 dB at 37 MHz
+   ``amp_psrr`` on the extracted amplifier gave a worst of 39.8 dB at tt over
+   its 10 seeds (R11) against the 46 dB of ``amp_psrr_37mhz``, with 8 dB of
+   spread between seeds. Each attempt below was run with ``signoff sim
+   --schematic ... amp_psrr --corner tt --samples 10``, the added part an ideal
+   capacitor or a moved terminal, so that every seed kept its mismatch draw
+   and the seeds compare one by one.
+
+   1. 1.35 pF from ``vbp`` to vdd, so that the folding sources' gates ride on
+      the supply above the diode's pole near 30 MHz: no change (worst 38.16
+      against 38.54 dB, every seed within 1 dB).
+   2. The PMOS boosters' compensation capacitors (``boostpp``, ``boostpn``)
+      moved from vss to vdd, so the PMOS cascodes' gates follow their
+      sources: worst 44.8 dB, six of ten seeds up by 2 to 12 dB. The boosters
+      were the path.
+   3. With 2, 0.5 pF from ``vcp`` to vdd, the gate line of every PMOS
+      cascode in the boosters, which the starved diode ``xmb3`` cannot pull
+      along: worst 48.0 dB. A larger ``vcp`` capacitor gave nothing more, and
+      the ``vbp`` capacitor nothing with 2.
+   4. With 2 and 3, 0.5 pF from ``vcn`` to vss: worst 46.6 to 47.3 dB over a
+      new draw of seeds (0.7 dB), since ``xmb5`` feeds the ``vcn`` diode from
+      the lagging ``vbp``.
+
+   2, 3 and 4 are drawn (``xcbpp``, ``xcbpn`` to vdd; ``xcvcp1``, ``xcvcp2``;
+   ``xcvcn1``, ``xcvcn2``; each capacitor a 12.9 um plate). On the extracted
+   amplifier at tt ``amp_psrr_37mhz`` is 46.01 dB (worst of 10 seeds,
+   ``signoff sim`` at the commit that drew 4), met by 0.01 dB; after 2 and 3
+   alone it was 45.58 dB. The booster margins (64.7 degrees at tt, 64.0 at
+   ff_hot) and the main loop did not move.
+
 Operating point of the block benches
    A NOR gate with two pmos in series leaves its middle node floating when
    both inputs are high, and ``cmfb_stability`` then found no operating point
