@@ -1,6 +1,6 @@
 Residue amplifier step from reset into amplification
 
-.param vdiff=0.0665
+.param vdiff=0.067
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
 * ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
@@ -29,9 +29,10 @@ ribias ibias 0 1meg
 cibias ibias 0 1p
 
 * INPUT
-* 66.5 mV at D1 = 16 leaves a residue of 41.5 mV. The extracted amplifier's closed-loop gain is
-* 14.6 to 14.7 rather than 16, so this ends at 0.605 to 0.61 V. A larger step puts the outputs
-* beyond 0.53 plus or minus 0.3 V per side, where the cascodes leave saturation at ss_hot.
+* 67 mV at D1 = 16 leaves a residue of 42 mV. The extracted amplifier's closed-loop gain is 14.4
+* to 14.7 rather than 16, so this ends at 0.606 to 0.62 V over the corners and the crossings
+* (66.5 mV gave 0.599 V at ff, 1.08 V, -40 C). A larger step puts the outputs beyond 0.53 plus or
+* minus 0.3 V per side, where the cascodes leave saturation at ss_hot.
 vinp_source vinp_s 0 {0.6+vdiff/2}
 rvinp vinp_s vinp 50
 vinn_source vinn_s 0 {0.6-vdiff/2}
