@@ -29,17 +29,17 @@ Results
 -------
 
 The table below is written by ``make crossings`` (``timber_twostep/crossings.py``),
-run once on 2026-12-21 at commit cdf5e98, the commit of the CI run R5. Every
-figure comes from the schematic. Every row was met. The ``amp_settling`` figure
-of 6.26 ns at ff_wcs is far below the others (17.7 to 36.5 ns), and its waveform
-has not been read, so it may come from a settling measure that triggered
-early.
+run on 2026-12-21 at commit 9c03515, with the decoupling block, the drawn
+amplifier's bypass capacitors and the 67 mV step of ``amp_step``. The
+residue amplifier and the CMFB are their extracted netlists, the other blocks
+schematics (``signoff sim`` names them; its status words say "on the
+schematic" for every row of a ``signoff sim`` run). Every row was met. The
+first run at this commit, with the 66.5 mV step, gave no ``amp_settling``
+figure at all: at ff_cold_low the output step ended at 0.599 V, under the
+0.6 V that the deck requires, and the deck stopped. The 6.26 ns that the
+earlier circuit gave at ff_wcs (commit cdf5e98) is now 27.22 ns.
 
 .. include:: crossings_table.rst
-
-The crossings were not run again after the decoupling block and the
-amplifier's new finger counts (commits after cdf5e98), so the table describes
-the earlier circuit.
 
 Mismatch
 --------
