@@ -640,5 +640,5 @@ Operating point of the block benches
    small step. The six block benches that hold the idle comparator
    (``amp_stability``, ``amp_step``, ``amp_range``, ``amp_psrr``,
    ``amp_boosters``, ``cmfb_stability``) now give its latch a ``.nodeset``
-   (``q`` low, ``qb`` high), and the same run then converged (92.9 degrees).
+   (``q`` high, ``qb`` low), and the same run then converged (92.9 degrees). The opposite choice lost the operating point of ``cmfb_stability`` in ``signoff/cmfb.toml`` at ss_cold, which converges with this one or with none.
    The comparator itself still has no preferred state in DC.
