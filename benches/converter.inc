@@ -6,7 +6,7 @@
 * whole calibrate_dc at each corner at several times less CPU, with the gain word one count lower
 * at three corners (make solver-check). The block benches lose their operating point at ss_cold at
 * reltol=1e-3, and chgtol=1e-12 stopped on a too small time step.
-.options reltol=1e-3 chgtol=1e-13
+.options reltol=1e-4 chgtol=1e-13
 .param half={vdd/2}
 .param ramp=200n
 .param ripple_period={1/37meg}

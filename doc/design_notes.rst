@@ -634,11 +634,13 @@ Operating point of the block benches
    settles the present layout only. A defined latch state in DC, in the
    comparator or its benches, would remove the hazard.
 
-   It came back when the amplifier gained its bypass capacitors: the
-   schematic ``amp_stability`` of ``signoff/residue_amp.toml`` found no
-   operating point at ss_cold, and the transient fallback stopped on a too
-   small step. The six block benches that hold the idle comparator
-   (``amp_stability``, ``amp_step``, ``amp_range``, ``amp_psrr``,
-   ``amp_boosters``, ``cmfb_stability``) now give its latch a ``.nodeset``
-   (``q`` high, ``qb`` low), and the same run then converged (92.9 degrees). The opposite choice lost the operating point of ``cmfb_stability`` in ``signoff/cmfb.toml`` at ss_cold, which converges with this one or with none.
-   The comparator itself still has no preferred state in DC.
+   It came back when the amplifier gained its bypass capacitors: the schematic
+   ``amp_stability`` of ``signoff/residue_amp.toml`` found no operating point
+   at ss_cold, and the transient fallback stopped on a too small step. The six
+   block benches that hold the idle comparator (``amp_stability``,
+   ``amp_step``, ``amp_range``, ``amp_psrr``, ``amp_boosters``,
+   ``cmfb_stability``) now give its latch a ``.nodeset`` (``q`` high, ``qb``
+   low), and the same run then converged (92.9 degrees). The opposite choice
+   lost the operating point of ``cmfb_stability`` in ``signoff/cmfb.toml`` at
+   ss_cold, which converges with this one or with none. The comparator itself
+   still has no preferred state in DC.
