@@ -67,9 +67,6 @@ xamp topp topn outp outn cmctl cmbias ibias reset connect vdd 0 residue_amp
 xcmfb outp outn cmctl vocm cmbias refresh 0 vdd 0 cmfb
 xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
 xcomparator topn topp finep finen high low low decision vdd 0 comparator
-* The idle comparator's output latch holds either state in DC; this picks one, so that the operating
-* point does not hang on the choice (a change elsewhere in the deck once lost it at ss_cold).
-.nodeset v(xcomparator.q)=1 v(xcomparator.qb)=0
 
 * ROUTING BETWEEN BLOCKS
 xwtopp topp 0 cparasitic c=12f

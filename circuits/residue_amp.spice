@@ -49,17 +49,8 @@ xmb2 vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u 
 * doubles as the cascode bias of the boosters' mirrors.
 xmb4 vcp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* The starved diode cannot pull vcp along with 37 MHz supply ripple, and every PMOS cascode on vcp
-* then passes ripple current that mismatch turns differential. 0.5 pF to vdd carries vcp along,
-* drawn as two plates of the booster caps' side so that the PMOS row gets no deeper.
-xcvcp1 vcp vdd cap_cmim w=12.9u l=12.9u
-xcvcp2 vcp vdd cap_cmim w=12.9u l=12.9u
 xmb5 vcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 xmb6 vcn vcn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-* xmb5 feeds the diode from vbp, which lags the supply at 37 MHz; 0.5 pF to vss keeps that ripple
-* off the NMOS cascodes on vcn (two plates, as on vcp)
-xcvcn1 vcn vss cap_cmim w=12.9u l=12.9u
-xcvcn2 vcn vss cap_cmim w=12.9u l=12.9u
 
 * REPLICA BRANCH
 * One output branch at 1/19, with the half tail taken out through its own input pair at the summing
