@@ -606,12 +606,17 @@ Supply rejection of 38 to 42 dB at 37 MHz
       new draw of seeds (0.7 dB), since ``xmb5`` feeds the ``vcn`` diode from
       the lagging ``vbp``.
 
-   2, 3 and 4 are drawn (``xcbpp``, ``xcbpn`` to vdd; ``xcvcp1``, ``xcvcp2``;
-   ``xcvcn1``, ``xcvcn2``; each capacitor a 12.9 um plate). On the extracted
-   amplifier at tt ``amp_psrr_37mhz`` is 46.01 dB (worst of 10 seeds,
-   ``signoff sim`` at the commit that drew 4), met by 0.01 dB; after 2 and 3
-   alone it was 45.58 dB. The booster margins (64.7 degrees at tt, 64.0 at
-   ff_hot) and the main loop did not move.
+   2, 3 and 4 were drawn (``xcbpp``, ``xcbpn`` to vdd; ``xcvcp1``,
+   ``xcvcp2``; ``xcvcn1``, ``xcvcn2``; each added capacitor a 12.9 um plate).
+   On the extracted amplifier at tt ``amp_psrr_37mhz`` came to 45.58 dB with
+   2 and 3 and to 46.01 dB with 2, 3 and 4 (worst of 10 seeds, ``signoff
+   sim``), and the booster margins (64.7 degrees at tt, 64.0 at ff_hot) did
+   not move. But with 3, ``cmfb_stability`` of ``signoff/cmfb.toml`` (extracted
+   CMFB, schematic amplifier) found no operating point at ss_cold, and with 2
+   and 4 alone at tt and one more corner, while the same benches in the other
+   configurations converged (see the next note). 3 and 4 are taken back, and
+   only 2 stays. ``amp_psrr_37mhz`` stays open at the figure of the amplifier
+   with 2 alone.
 
 Operating point of the block benches
    A NOR gate with two pmos in series leaves its middle node floating when
@@ -634,13 +639,19 @@ Operating point of the block benches
    settles the present layout only. A defined latch state in DC, in the
    comparator or its benches, would remove the hazard.
 
-   It came back when the amplifier gained its bypass capacitors: the schematic
-   ``amp_stability`` of ``signoff/residue_amp.toml`` found no operating point
-   at ss_cold, and the transient fallback stopped on a too small step. The six
-   block benches that hold the idle comparator (``amp_stability``,
-   ``amp_step``, ``amp_range``, ``amp_psrr``, ``amp_boosters``,
-   ``cmfb_stability``) now give its latch a ``.nodeset`` (``q`` high, ``qb``
-   low), and the same run then converged (92.9 degrees). The opposite choice
-   lost the operating point of ``cmfb_stability`` in ``signoff/cmfb.toml`` at
-   ss_cold, which converges with this one or with none. The comparator itself
-   still has no preferred state in DC.
+   It came back with the amplifier's bypass capacitors on vcp and vcn (previous
+   note). With the vcp capacitors the schematic ``amp_stability`` of
+   ``signoff/residue_amp.toml`` found no operating point at ss_cold, and the
+   transient fallback stopped on a too small step. A ``.nodeset`` on the idle
+   comparator's latch (``q`` high, ``qb`` low) in the six block benches that
+   hold it mended that run; with ``q`` low it lost ``cmfb_stability`` of
+   ``signoff/cmfb.toml`` at ss_cold instead. That ``cmfb_stability`` (extracted
+   CMFB, schematic amplifier) then failed at ss_cold with any latch setting and
+   with none, converged with nodesets on vcp, vcn, vbp and the latch together,
+   and with the vcp capacitors gone still failed at tt and one more corner with
+   the vcn capacitors. More Newton iterations or gmin and source steps did not
+   help. Capacitors add no DC path, so the operating point of these benches
+   depends on the Newton path, not on the circuit. With the booster capacitors
+   on vdd alone, every configuration converges at every corner with and without
+   the latch nodeset, and the nodesets are taken back. The comparator still has
+   no preferred state in DC.
