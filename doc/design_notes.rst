@@ -291,19 +291,27 @@ Bond wires ringing against device capacitance
 
 Gain word one count apart between tolerances
    ``make solver-check`` ran ``calibrate_dc`` at every corner with the
-   whole-converter decks' tolerances and with ``reltol=1e-4`` alone (commit
-   cdc4a79). Every code and every ``D1`` and ``D2`` agreed, but the gain word
-   came out one count lower at three corners:
+   whole-converter decks' tolerances and with ``reltol=1e-4`` alone. At commit
+   cdc4a79 the decks had ``reltol=1e-3 chgtol=1e-13``: every code and every
+   ``D1`` and ``D2`` agreed, but the gain word came out one count lower at tt,
+   ss_cold and ff_hot (298, 298, 321 and 299 against 299, 299, 321 and 300),
+   and ``reltol=1e-3`` alone gave 298, 298, 320 and 300. Each setting lands on
+   one side or the other of a rounding step of the word (a count is 0.33 %,
+   against the 1.5 % of ``model_agreement``). The plan keeps a looser tolerance
+   only where every code and word stays exactly the same.
+
+   ``chgtol=1e-13`` at ``reltol=1e-4`` does. On the circuit of commit abeda52
+   the check found every code, ``D1``, ``D2`` and gain word equal at all four
+   corners (words 299, 299, 321 and 300):
 
    .. include:: solver_check_table.rst
 
-   ``reltol=1e-3`` alone gave 298, 298, 320 and 300, so each setting lands on
-   one side or the other of a rounding step of the word (a count is 0.33 %,
-   against the 1.5 % of ``model_agreement``). The plan keeps the looser
-   tolerance only where the word stays exactly the same, which it does not,
-   and ``reltol=1e-4`` would take the whole-converter runs to about 2.4 times
-   their CPU time. The decks keep ``reltol=1e-3 chgtol=1e-13``, and the
-   difference stays listed in ``signoff/pending`` (``reltol_equality``).
+   The looser side took about 70 % of the time of ``reltol=1e-4`` alone (1170
+   against 1675 seconds a run, eight runs side by side on 8 cores beside four
+   ``calibrate_dc`` runs of ``make ripple-words``), and about 1.46 times the
+   CPU time of ``reltol=1e-3 chgtol=1e-13`` (577 against 396 seconds for
+   ``calibrate_dc`` at tt, ``signoff sim`` beside two or three other runs). The
+   decks now use it, and ``benches/ripple_words.inc`` carries the new words.
 
 Coarse SAR one code low after calibration
    After calibration, inputs 8.5 LSB above a coarse threshold converted with
