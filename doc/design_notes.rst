@@ -311,7 +311,13 @@ Gain word one count apart between tolerances
    ``calibrate_dc`` runs of ``make ripple-words``), and about 1.46 times the
    CPU time of ``reltol=1e-3 chgtol=1e-13`` (577 against 396 seconds for
    ``calibrate_dc`` at tt, ``signoff sim`` beside two or three other runs). The
-   decks now use it, and ``benches/ripple_words.inc`` carries the new words.
+   decks took it up, and the whole ``.ci/run`` R18 at commit 201f92b then
+   took 220.5 CPU minutes (32.1 minutes on 8 cores), past the hard bound of
+   200: its whole-converter runs took 147 CPU minutes against about 82 at
+   ``reltol=1e-3`` in R14. The decks are back at ``reltol=1e-3 chgtol=1e-13``
+   with the words 298, 298, 321 and 299 in ``benches/ripple_words.inc`` (the
+   output of ``make ripple-words`` at that setting), and the one-count
+   difference stays listed (``reltol_equality``).
 
 Coarse SAR one code low after calibration
    After calibration, inputs 8.5 LSB above a coarse threshold converted with

@@ -1,6 +1,6 @@
 // Sequencer, code combination and gain calibration of the two-step SAR converter.
 module adc_controller #(
-  parameter logic [9:0] W_RESET = 10'd298  // tt gain word at reltol=1e-3; calibrate_dc now measures 299
+  parameter logic [9:0] W_RESET = 10'd298  // gain word that calibration measures at tt
 ) (
   input  logic       clk,
   input  logic       rst_n,
