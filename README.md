@@ -30,72 +30,82 @@ carry on-chip decoupling (`decap`), damped against their bond wires.
 
 ## Results
 
-The figures below come from the CI run R11, a whole `.ci/run` on a clean clone
-of f1016ab with an empty HOME. The residue amplifier and the CMFB are drawn
+The figures below come from the CI run R19, a whole `.ci/run` on a clean clone
+of 0011a12 with an empty HOME. The residue amplifier and the CMFB are drawn
 (`layout/`), DRC clean and LVS matched, and every bench of
 `signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
 only), so a figure of a bench that contains them is marked extracted. The other
 blocks, the decoupling block among them, are schematics with junction areas and
 estimated wire loads. The model does not exist yet. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V,
-85 C).
+85 C). `amp_psrr_37mhz` is judged at tt; its other columns are the worst of
+the same 10 seeds in `amp_psrr`'s runs at those corners. The offset rows come
+from a search that halves its step after each decision (`doc/design_notes.rst`,
+"Offset bench CPU time"); the attenuation of the 20 seeds lies between 0.683
+and 0.685. The sine fit of `convert_sine`'s 16 codes leaves 0.574 LSB rms at
+tt (R19).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| calibration_conversions | at most 8 conversions | 6.88 | 6.88 | 6.88 | 6.88 | extracted | R11 | met |
-| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R11 | met |
-| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R11 | met |
-| analog_power | at most 2.1 mW at tt | 1.62 |  |  |  | extracted | R11 | met |
-| ref_spread (DR26) | at most 0.1 mV | 0.0037 | 0.0024 | 0.0045 | 0.0039 | extracted | R11 | met |
-| convert_typical | at most 2 LSB at tt | 1.04 |  |  |  | extracted | R11 | met |
-| ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R11 | met |
-| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R11 | met |
-| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | 0.74 | extracted | R11 | met |
-| amp_phase_margin | at least 60 deg | 89.0 | 92.4 | 89.8 | 88.8 | extracted | R11 | met |
-| amp_settling (0.6 V step) | at most 40 ns | 22.5 | 32.4 | 33.9 | 12.4 | extracted | R11 | met |
-| cmfb_phase_margin | at least 55 deg | 85.7 | 87.2 | 86.8 | 83.7 | extracted | R11 | met |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | 47.7 | 49.4 | 45.8 | 46.4 | extracted | R11 | met |
-| amp_loop_gain (DR15) | at least 40 dB | 49.4 | 53.7 | 43.0 | 42.0 | extracted | R11 | met |
-| amp_booster_margin (DR15) | at least 60 deg | 65.9 | 65.3 | 68.8 | 65.0 | extracted | R11 | met |
-| amp_gain_droop (DR3) | at most 2 % | 0.12 | 0.04 | 0.39 | 0.45 | extracted | R11 | met |
-| amp_psrr_37mhz (DR4, worst of 10 seeds) | at least 46 dB | 39.8 | 41.9 | 37.9 | 38.0 | extracted | R11 | missed, pending |
-| cmfb_first_preload (DR16) | at most 20 mV | 7.65 | 10.14 | 12.53 | 6.39 | extracted | R11 | met |
-| cmfb_first_calibration (DR16) | at most 20 mV | 7.66 | 10.14 | 12.49 | 6.38 | extracted | R11 | met |
-| cmfb_settled (DR16) | at most 5 mV | 3.07 | 2.69 | 4.45 | 0.92 | extracted | R11 | met |
-| tg_ron_spread (DR2) | at most 100 ohm | 23.1 | 96.7 | 52.1 | 12.0 | schematic | R11 | met |
-| comparator_decision | at most 5 ns | 1.37 | 1.99 | 2.20 | 1.11 | schematic | R11 | met |
-| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0.18 | 0.00 | 0.00 | 0.00 | schematic | R11 | met |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.21 | | | | schematic comparator, extracted amplifier and CMFB load | R11 | met |
-| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.76 | | | | schematic comparator, extracted amplifier and CMFB load | R11 | missed, pending |
+| calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R19 | met |
+| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R19 | met |
+| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R19 | met |
+| analog_power | at most 2.1 mW at tt | 1.619 |  |  |  | extracted | R19 | met |
+| ref_spread (DR26) | at most 0.1 mV | 0.0036 | 0.0027 | 0.0046 | 0.0044 | extracted | R19 | met |
+| convert_typical | at most 2 LSB at tt | 1.04 |  |  |  | extracted | R19 | met |
+| ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R19 | met |
+| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R19 | met |
+| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | 0.74 | extracted | R19 | met |
+| amp_phase_margin | at least 60 deg | 88.99 | 92.36 | 89.75 | 88.79 | extracted | R19 | met |
+| amp_settling (0.6 V step) | at most 40 ns | 22.14 | 32.48 | 33.08 | 17.63 | extracted | R19 | met |
+| cmfb_phase_margin | at least 55 deg | 85.69 | 87.2 | 86.76 | 83.69 | extracted | R19 | met |
+| amp_psrr (worst of 10 seeds) | at least 40 dB | 50.32 | 51.69 | 48.74 | 49.04 | extracted | R19 | met |
+| amp_loop_gain (DR15) | at least 40 dB | 49.45 | 53.68 | 43.05 | 41.96 | extracted | R19 | met |
+| amp_booster_margin (DR15) | at least 60 deg | 65.93 | 65.31 | 68.84 | 65.05 | extracted | R19 | met |
+| amp_gain_droop (DR3) | at most 2 % | 0.117 | 0.036 | 0.384 | 0.452 | extracted | R19 | met |
+| amp_psrr_37mhz (DR4, worst of 10 seeds, judged at tt) | at least 46 dB | 44.66 | 45.94 | 43.40 | 42.76 | extracted | R19 | missed, pending |
+| cmfb_first_preload (DR16) | at most 20 mV | 7.647 | 10.16 | 12.55 | 6.426 | extracted | R19 | met |
+| cmfb_first_calibration (DR16) | at most 20 mV | 7.661 | 10.15 | 12.51 | 6.418 | extracted | R19 | met |
+| cmfb_settled (DR16) | at most 5 mV | 3.062 | 2.692 | 4.453 | 0.906 | extracted | R19 | met |
+| tg_ron_spread (DR2) | at most 100 ohm | 23.09 | 96.73 | 52.13 | 11.98 | schematic | R19 | met |
+| comparator_decision | at most 5 ns | 1.368 | 1.986 | 2.203 | 1.114 | schematic | R19 | met |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0.18 | 0.00 | 0.00 | 0.00 | schematic | R19 | met |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.218 | | | | schematic comparator, extracted amplifier and CMFB load | R19 | met |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.781 | | | | schematic comparator, extracted amplifier and CMFB load | R19 | missed, pending |
 
 The model rows (`model_sndr`, `model_agreement`) and the logic rows
 (`logic_bench`, `logic_reset`, slack and routing) have no bench yet and are
 pending.
 
-The drawn blocks (R11):
+The drawn blocks (R19):
 
 | Cell | DRC | LVS | Area | Extracted wiring |
 |---|---|---|---|---|
-| residue_amp | 0 errors | match (99 devices) | 27,473 um2 (357.3 um by 76.9 um) | 1469 fF |
+| residue_amp | 0 errors | match (99 devices) | 27,473 um2 (357.3 um by 76.9 um) | 1462 fF |
 | cmfb | 0 errors | match (41 devices) | 6,996 um2 (148.5 um by 47.1 um) | 306 fF |
 
 The residue amplifier extracts to 297 transistors. The
 planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
 bottom plates left out, caught by LVS) and `comparator_select_phase` (a fine
 select switch driven from the wrong phase, caught by `comparator_isolation`)
-are run by `signoff run` on a copy. R11 caught both. `signoff/residue_amp.toml` and
+are run by `signoff run` on a copy. R19 caught both. `signoff/residue_amp.toml` and
 `signoff/cmfb.toml` cannot judge their own rows, because their benches load
 the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
 
 The gain words that calibration measures are 298 (tt), 298 (ss_cold), 321
-(ss_hot) and 299 (ff_hot) in eighth fine steps (R10 and R11, `calibrate_dc`). The tt
+(ss_hot) and 299 (ff_hot) in eighth fine steps (R19, `calibrate_dc`). The tt
 word is the controller's reset value, and `supply_ripple` preloads each
-corner's word from `benches/ripple_words.inc`. At `reltol=1e-4` the words come
-out one count higher at tt, ss_cold and ff_hot with every code the same
-(R12, `doc/design_notes.rst`). Two mismatch seeds at tt give dc_error 1 and
-2 LSB, no coarse miss and words 297 and 300 (R13, `doc/crossings.rst`).
-`signoff/pending` lists every open item with its reason.
+corner's word from `benches/ripple_words.inc`. At `reltol=1e-4`, alone or with
+`chgtol=1e-13`, the words come out one count higher at tt, ss_cold and ff_hot
+with every code the same (R12 and R16, `doc/design_notes.rst`); that setting
+took the CI past its CPU bound (R18), so the decks keep `reltol=1e-3
+chgtol=1e-13`. Two mismatch seeds at tt gave dc_error 1 and 2 LSB, no coarse
+miss and words 297 and 300 on the circuit of cdc4a79 (R13,
+`doc/crossings.rst`). The residue amplifier's PMOS boosters have their
+compensation capacitors on vdd since R18, which raised the worst
+`amp_psrr_37mhz` from 39.8 to 44.66 dB at tt. `signoff/pending` lists every
+open item with its reason.
 
 | Run | Command | Circuits at |
 |---|---|---|
@@ -108,56 +118,84 @@ out one count higher at tt, ss_cold and ff_hot with every code the same
 | R11 | `.ci/run` on a clean clone, 8 cores | f1016ab |
 | R12 | `make solver-check` (`doc/solver_check_table.rst`) | cdc4a79 |
 | R13 | `make mismatch` | cdc4a79 |
+| R14 | `signoff run signoff/timber_twostep.toml` beside other work, 8 cores: 20.6 minutes, 133 CPU minutes, SIGNOFF OPEN | e4f50fc |
+| R15 | `make crossings` (`doc/crossings.rst`) | see that file |
+| R16 | `make solver-check` with the decks at `reltol=1e-4 chgtol=1e-13` (`doc/solver_check_table.rst`) | abeda52 |
+| R17 | `make ripple-words` with the decks at `reltol=1e-4 chgtol=1e-13` (299, 299, 321, 300) | abeda52 |
+| R18 | `.ci/run` on a clean clone, 8 cores: passed, SIGNOFF OPEN, but 220.5 CPU minutes | 201f92b |
+| R19 | `.ci/run` on a clean clone, 8 cores: passed, SIGNOFF OPEN | 0011a12 |
 
 ## CPU time
 
-The whole `.ci/run` of R11 (a clean clone of f1016ab, 8 cores, empty HOME)
-passed with SIGNOFF OPEN on all three configurations in 40.7 minutes and
-290 CPU minutes, 289.1 of them in `signoff run`. R10 had taken 46.6 minutes
-and 282 CPU minutes
-(`make signoff` prints both figures for its three configurations). That is
-inside CI's 120-minute limit on 8 cores but over the 30 minutes and
-150 CPU minutes that CI aims at, and over the 200 CPU minutes that a 2-core
-machine can finish in 120 minutes (`ci_time` in `signoff/pending`). For part
-of R10 two other `calibrate_dc` runs shared the machine, so its wall time is a
-little long. The landed CI of R5's commits had taken 89 minutes on 8 cores.
+The whole `.ci/run` of R19 (a clean clone of 0011a12, 8 cores, empty HOME)
+passed with SIGNOFF OPEN on all three configurations in 19.3 minutes and
+141.3 CPU minutes, 140.6 of them in `signoff run` (18.5 minutes; `make signoff`
+prints both figures). That is inside the 30 minutes on 8 cores and the
+150 CPU minutes that CI aims at, and under the 200 CPU minutes that a 2-core
+machine can finish in 120 minutes. The model and the logic's benches and flow
+are not built yet and will add to it.
 
 | Configuration | Minutes | CPU minutes |
 |---|---|---|
-| `signoff/timber_twostep.toml` | 45.2 | 275 |
-| `signoff/residue_amp.toml` | 2.4 | 4.1 |
-| `signoff/cmfb.toml` | 0.7 | 1.3 |
+| `signoff/timber_twostep.toml` | 18.5 | 137.0 |
+| `signoff/residue_amp.toml` | 1.3 | 2.7 |
+| `signoff/cmfb.toml` | 0.4 | 0.9 |
 
-Three changes brought the whole-converter runs from about 3.3 to about 0.9
-CPU minutes a conversion period (`calibrate_dc` at tt: about 40 CPU minutes in
-R5, 11.5 to 12.4 now, from `signoff sim` runs beside other work):
+Each run's time in R19, from its folder's first and last write, with about
+eight runs side by side on the 8 cores, so close to its CPU time:
 
-- The bond wires rang against the bare supply and references after every
-  clock edge, and the decoupling block damps them (2.7 times fewer Newton
-  iterations on the first 600 ns).
-- `chgtol=1e-13` with `reltol=1e-3` in `benches/converter.inc` (1.7 times).
-  `make solver-check` found every code equal to `reltol=1e-4` at every corner,
-  but the gain word one count lower at three of them (`reltol_equality`).
-- The drawn amplifier extracts to 297 transistors instead of 365.
+| Bench | Runs | Minutes in all | Each |
+|---|---|---|---|
+| `supply_ripple` (2.37 us) | 4 | 31.7 | 450 to 497 s |
+| `calibrate_dc` (2.45 us) | 4 | 27.4 | 390 to 429 s |
+| `comparator_offset` (20 seeds at tt) | 20 | 15.4 | 46 s |
+| `convert_sine` (4.85 us, tt) | 1 | 14.0 | 838 s |
+| `comparator_isolation` (3 seeds a corner) | 12 | 13.0 | 65 s |
+| the same for the planted fault `comparator_select_phase` | 12 | 10.9 | 55 s |
+| `cmfb_startup` (3.69 us) | 4 | 10.9 | 154 to 172 s |
+| `amp_psrr` (10 seeds a corner) | 40 | 5.9 | 9 s |
+| `amp_range` | 4 | 3.8 | 57 s |
+| `amp_stability` | 4 | 2.8 | 41 s |
+| `amp_step` | 4 | 2.7 | 40 s |
+| `amp_boosters`, `comparator_speed`, `cmfb_stability`, `tg_tracking` | 16 | 2.3 | 3 to 14 s |
 
-The comparator benches gained the decoupling block too (`comparator_isolation`
-2.0 instead of 3.4 CPU minutes a run, `comparator_offset` 2.1 instead of 5 to 8
-a seed). What remains is dominated by the whole converter (nine runs of 2.37 to
-4.85 us, about 115 CPU minutes), the 20 seeds of `comparator_offset` (about
-43), the 24 runs of `comparator_isolation` with its planted fault (about 45)
-and `cmfb_startup` (about 25). `cpu_per_conversion` stays pending at about
-0.9 CPU minutes against the plan's 0.6.
+A conversion period costs 0.53 to 0.58 CPU minutes in `calibrate_dc` and
+`convert_sine`, against the plan's 0.6, and 0.63 to 0.70 in `supply_ripple`,
+whose ripple edges add breakpoints (`cpu_per_conversion` in
+`signoff/pending`).
+
+What changed since R11 (290 CPU minutes, 40.7 minutes):
+
+- `comparator_offset` finds each threshold with a search that halves its step
+  after every decision, one transient of ten decisions in place of two ramps
+  (33 instead of 54 CPU seconds a seed at tt, beside one other run).
+- `amp_range` takes 0.5 ns as its largest step, as the other block benches
+  (92 instead of 104 CPU seconds at tt).
+- The whole-converter decks stay at `reltol=1e-3 chgtol=1e-13`. With
+  `reltol=1e-4 chgtol=1e-13`, which gives every code and gain word of
+  `reltol=1e-4` (R16), the CI run R18 took 220.5 CPU minutes and 32.1 minutes,
+  its whole-converter runs 147 CPU minutes against 73 in R19.
+
+Those two bench changes account for about 8 CPU minutes. R14, a `signoff run`
+of `signoff/timber_twostep.toml` at e4f50fc, which has both and the same
+converter settings, took 133 CPU minutes, and single runs beside two or three
+others took 0.8 to 0.95 of their time in R19 (`calibrate_dc` at tt 396 against
+416 CPU seconds, `supply_ripple` 397 against 492, `convert_sine` 656 against
+838). The per-run times of R10 and R11 are not on record, so
+what made those runs take about twice as long is not known. Runs side by side
+took 1.1 to 1.9 times their time alone in R18 and R19, most for the whole
+converter.
 
 ## A conversion on transistors
 
-`make converter` prints each conversion of `calibrate_dc`. At tt (R11):
+`make converter` prints each conversion of `calibrate_dc`. At tt (R19):
 
 ```
 conversion at   1645.3 ns: D1  1 D2  47 code   40
 conversion at   1845.3 ns: D1 11 D2  46 code  360
 conversion at   2045.3 ns: D1 20 D2  73 code  660
 conversion at   2245.3 ns: D1 30 D2  74 code  980
-cal_conversions = 6.87606
+cal_conversions = 6.87605
 dc_error_lsb = 0
 coarse_misses = 0
 gain_word = 298
