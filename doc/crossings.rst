@@ -29,15 +29,15 @@ Results
 -------
 
 The table below is written by ``make crossings`` (``timber_twostep/crossings.py``),
-run on 2026-12-21 at commit 9c03515, with the decoupling block, the drawn
-amplifier's bypass capacitors and the 67 mV step of ``amp_step``. The
-residue amplifier and the CMFB are their extracted netlists, the other blocks
-schematics (``signoff sim`` names them; its status words say "on the
-schematic" for every row of a ``signoff sim`` run). Every row was met. The
-first run at this commit, with the 66.5 mV step, gave no ``amp_settling``
-figure at all: at ff_cold_low the output step ended at 0.599 V, under the
-0.6 V that the deck requires, and the deck stopped. The 6.26 ns that the
-earlier circuit gave at ff_wcs (commit cdf5e98) is now 27.22 ns.
+run on 2026-12-21 at commit 712a523 (the circuit of the CI run R19), with the
+decoupling block, the amplifier's PMOS booster capacitors on vdd and the 67 mV
+step of ``amp_step``. The residue amplifier and the CMFB are their extracted
+netlists, the other blocks schematics (``signoff sim`` names them; its status
+words say "on the schematic" for every row of a ``signoff sim`` run). Every row
+was met. An earlier run at commit 9c03515, with the 66.5 mV step, gave no
+``amp_settling`` figure at all: at ff_cold_low the output step ended at
+0.599 V, under the 0.6 V that the deck requires, and the deck stopped. The
+6.26 ns that the circuit of commit cdf5e98 gave at ff_wcs is now 25.8 ns.
 
 .. include:: crossings_table.rst
 
