@@ -119,7 +119,7 @@ open item with its reason.
 | R12 | `make solver-check` (`doc/solver_check_table.rst`) | cdc4a79 |
 | R13 | `make mismatch` | cdc4a79 |
 | R14 | `signoff run signoff/timber_twostep.toml` beside other work, 8 cores: 20.6 minutes, 133 CPU minutes, SIGNOFF OPEN | e4f50fc |
-| R15 | `make crossings` (`doc/crossings.rst`) | see that file |
+| R15 | `make crossings` (`doc/crossings.rst`) | 712a523 |
 | R16 | `make solver-check` with the decks at `reltol=1e-4 chgtol=1e-13` (`doc/solver_check_table.rst`) | abeda52 |
 | R17 | `make ripple-words` with the decks at `reltol=1e-4 chgtol=1e-13` (299, 299, 321, 300) | abeda52 |
 | R18 | `.ci/run` on a clean clone, 8 cores: passed, SIGNOFF OPEN, but 220.5 CPU minutes | 201f92b |
