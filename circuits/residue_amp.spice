@@ -98,7 +98,8 @@ xmbn8 foldsnu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49
 * The second pole of each booster loop lies near 250 MHz. These capacitors bring the boosters'
 * unity-gain frequency down towards 80 MHz, still four times the main loop's, for 60 degrees.
 * The PMOS cascodes' caps go to vdd, so their gates ride with the supply like their sources; tied
-* to vss they held the gates still against 37 MHz ripple (worst amp_psrr37 of 10 seeds 5 dB lower).
+* to vss they held the gates still against 37 MHz ripple, and the worst amp_psrr37 of 10 seeds
+* was 5 dB lower.
 xcbpp boostpp vdd cap_cmim w=10u l=10u
 xcbpn boostpn vdd cap_cmim w=10u l=10u
 xcbnp boostnp vss cap_cmim w=12.9u l=12.9u
