@@ -3,8 +3,8 @@ comparator offset on the coarse pair, at its gates and referred to the converter
 * Nodes that only hold charge leak too little at ss_cold to pin the operating point.
 .options rshunt=1e12
 
-* The kit's default tolerances: over five seeds at tt, the thresholds lay within 16 uV of a run at
-* reltol=1e-5, against a sigma of about 1.2 mV. chgtol=1e-13 moved them by up to 41 uV and stopped
+* The configuration's tolerances (reltol=1e-4): over five seeds at tt, the thresholds lay within
+* 16 uV of a run at reltol=1e-5, against a sigma of about 1.2 mV. chgtol=1e-13 moved them by up to 41 uV and stopped
 * on a too small time step at ss_cold, and trtol=20 moved them by up to 0.11 mV.
 
 * SUPPLIES, REFERENCES AND BIAS
@@ -43,8 +43,9 @@ rlow low_s low 50
 
 * INPUT SEARCH
 * The differential input is v(search), which starts at zero and moves after each decision from
-* 25 ns on by half the previous step towards the threshold: 6 mV, 3 mV and so on, nine steps in
-* all, so ten decisions bracket a threshold within plus or minus 12 mV to 23 uV. A step is taken
+* 25 ns on by half the previous step towards the threshold: 6 mV, 3 mV and so on, so ten
+* decisions bracket a threshold within plus or minus 12 mV to 23 uV (a tenth step after the last
+* decision is not read). A step is taken
 * from 8.4 ns to 9.5 ns into the clock period, after the decision of the falling edge at 5 ns and
 * before the next reset, and the input settles for 5.5 ns before the next decision. The coarse
 * pair sits on topn and topp as in the converter, so its input rises while the tracked input

@@ -4,7 +4,8 @@
 
 * Looser tolerances here alone: reltol=1e-3 and chgtol=1e-13 give every code of reltol=1e-4 in a
 * whole calibrate_dc at each corner, with the gain word one count lower at tt, ss_cold and ff_hot
-* (make solver-check at cdc4a79). reltol=1e-4 with chgtol=1e-13 gave every code and word of
+* (make solver-check at cdc4a79; the codes of the CI run R19 also equal those of the reltol=1e-4
+* runs of the check at abeda52, the same circuit). reltol=1e-4 with chgtol=1e-13 gave every code and word of
 * reltol=1e-4 (make solver-check at abeda52), but the whole CI then took 220 CPU minutes, past its
 * bound of 200. The block benches lose their operating point at ss_cold at reltol=1e-3, and
 * chgtol=1e-12 stopped on a too small time step.

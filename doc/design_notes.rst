@@ -381,6 +381,19 @@ Offset bench CPU time
    too small time step at ss_cold, and ``trtol=20`` moved them by up to
    0.11 mV, so the deck keeps the kit's tolerances.
 
+Step bench under 0.6 V at a crossing
+   ``make crossings`` gave no ``amp_settling`` figure at any crossing: at
+   ff, 1.08 V and -40 C the 66.5 mV input of ``amp_step`` ended at 0.599 V,
+   under the 0.6 V that the deck requires, and a run that stops voids the row
+   everywhere. The closed-loop gain is 14.4 there. The input is now 67 mV
+   (0.606 to 0.62 V over the corners and crossings).
+
+Reference spread taken for a wrong unit
+   ``signoff sim`` of ``calibrate_dc`` at ss_cold called ``ref_spread`` not
+   measured, because 0.0024 mV against its 0.1 mV line looked like a figure
+   printed in volts. It is printed in mV, and the bench now says so
+   (``as_printed``).
+
 Isolation bench windows too narrow
    With ramps of plus or minus 6 mV, the select switch driven from the wrong
    phase moved the threshold out of the window, and the bench printed no
