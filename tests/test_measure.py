@@ -295,6 +295,30 @@ def test_calibrate_dc_report_worst_in_both_orders(tmp_path):
         assert figures["dc_error_lsb"] == 5
 
 
+def test_calibrate_dc_report_eight_levels(tmp_path):
+    inputs = (40, 360, 660, 980, 380, 700, 221, 802)
+    codes = [(c // 32, 63, c) for c in inputs]
+    codes[5] = (21, 60, 697)
+    codes[7] = (24, 66, 804)
+    text, sampled = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    levels = [(sampled[i] - 50e-9, sampled[i] + 50e-9, c) for i, c in enumerate(inputs)]
+    (tmp_path / "stimulus.txt").write_text("".join(f"level {a} {b} {c}\n" for a, b, c in levels))
+    figures = report.calibrate_dc(*report.load(tmp_path))
+    assert figures["dc_error_lsb"] == 3
+    assert figures["coarse_misses"] == 1
+
+
+def test_calibrate_dc_report_refuses_three_levels(tmp_path):
+    codes = [(1, 63, 40), (11, 63, 360), (20, 63, 660)]
+    text, sampled = bench_vcd(codes)
+    (tmp_path / "codes.vcd").write_text(text)
+    levels = [(sampled[i] - 50e-9, sampled[i] + 50e-9, c) for i, c in enumerate((40, 360, 660))]
+    (tmp_path / "stimulus.txt").write_text("".join(f"level {a} {b} {c}\n" for a, b, c in levels))
+    with pytest.raises(MeasureError):
+        report.calibrate_dc(*report.load(tmp_path))
+
+
 def test_convert_sine_report(tmp_path):
     _, _, frequency = tone()
     _, sampled = bench_vcd([(16, 64, 0)] * 18)

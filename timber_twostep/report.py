@@ -107,8 +107,8 @@ def coarse_misses(coarse_codes, codes):
 
 def calibrate_dc(changes, stimulus, folder=None):
     levels, _, _, _ = stimulus
-    if len(levels) != 4:
-        raise MeasureError(f"calibrate_dc needs four DC levels, the stimulus has {len(levels)}")
+    if len(levels) < 4:
+        raise MeasureError(f"calibrate_dc needs at least four DC levels, the stimulus has {len(levels)}")
     release, done, samples = conversions(changes)
     print_conversions(samples)
     measured, coarse, expected = [], [], []
