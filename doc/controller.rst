@@ -44,8 +44,8 @@ conversion. ``fcode`` and the dither lines then hold the final code until the en
 of cycle 12 and return to ``1000000`` for tracking in cycle 13, so the fine top
 plates, which are the gates of the comparator's fine pair, carry only the small
 SAR remainder while the coarse pair decides (DR14). In a calibration frame the
-code is held likewise until the end of frame cycle 3. Both SARs keep the bit
-under trial when ``decision`` is high.
+code is held likewise until the end of frame cycle 3, and tracking starts in
+cycle 5. Both SARs keep the bit under trial when ``decision`` is high.
 
 ``preset`` is high while ``rst_n`` is low and falls at the first clock edge after
 reset release. The CMFB starts from its balance point at that edge, so every
@@ -94,12 +94,15 @@ the first rising edge, so both must be held until that edge:
 * with ``cal_skip`` high (and ``preload`` low) it runs no frames and divides
   ``W_RESET``.
 
-In the frames ``code`` takes the forced level at the end of frame cycle 1. The
-dither lines take position ``k`` on the edge where ``track`` falls (frame cycle 8)
+In the frames ``code`` takes the forced level at the end of frame cycle 2, one
+edge after the top plates open and one edge before reset is released. The
+dither lines take position ``k`` on the edge where ``track`` falls (frame cycle 9)
 and return to zero at the next frame, since the fine DAC's drivers hold the move
-until its track switches are open. At the end of frame cycle 15 the final fine
-code is added to ``word_sum`` for level 15 and subtracted for level 16, so the
-sum after frame 7 is W in eighth steps.
+until its track switches are open. The seventh fine decision of a frame arrives at
+the edge that ends frame cycle 15. As in the code combination, both sums are
+formed during that cycle and ``decision`` selects one, so the final fine code is
+added to ``word_sum`` for level 15 and subtracted for level 16 at that edge, and
+the sum after frame 7 is W in eighth steps.
 
 The divider is a restoring divider of 2^23 by W. It starts from a remainder of 32
 and brings down two zero bits a cycle for nine cycles. A word outside 128 to 511
@@ -123,8 +126,8 @@ cycle 3 of a conversion once the divider is idle. The previous sample still gets
 its data on that edge, the sample being tracked is dropped, and ``valid`` and
 ``cal_done`` stay low until the new divider has ended and a new sample has data.
 
-``W_RESET`` defaults to 296 and must lie in 128 to 511. Elaboration stops
-otherwise.
+``W_RESET`` defaults to 270, the word that calibration measures at tt, and must
+lie in 128 to 511. Elaboration stops otherwise.
 
 Cosimulation interface
 ----------------------
@@ -201,10 +204,11 @@ Verification
 converter in the testbench answers the comparator from the control lines, with a
 real-valued gain word and a coarse comparator offset of plus or minus 6 LSB. The testbench
 checks every line against the tables of ``doc/timing.rst`` in every cycle, the
-reset and track order (DR6), the frame order and dither positions (DR13), the
-calibration sum and reciprocal against the model (DR8), ``cal_done`` within 144
-cycles (DR7), preload without frames (DR9), ``cal_skip``, a request during
-conversion, bad words (0, 100, 600 preloaded, and calibrations that give W = 0
+reset and track order (DR6), that no bottom plate moves in a frame on the edge
+where the top plates open or reset is released, the frame order and dither
+positions (DR13), the calibration sum and reciprocal against the model (DR8),
+``cal_done`` within 144 cycles (DR7), preload without frames (DR9),
+``cal_skip``, a request during conversion, bad words (0, 100, 600 preloaded, and calibrations that give W = 0
 and W < 0), unknown outputs, and the code combination against the exact formula
 for W from 128 to 511. A ramp over full scale in steps of about 0.25 LSB gives
 the following error after calibration (DR1).
@@ -216,14 +220,14 @@ Fine-path gain (W true)       W stored  Ramp error (LSB rms)
 0.95 (269.5)                  269       0.318
 0.9 (284.4)                   285       0.320
 0.85 (301.2)                  301       0.313
-typical (296.3)               297       0.315
+typical (270.4)               271       0.317
 ============================= ========= =========================
 
 Note that words below 256 give a coarser fine grid. The same ramp gives 0.328 LSB
 rms at W = 240 and 0.337 LSB rms at W = 218.
 
 ``make cosim-smoke`` runs ``tests/cases/cosim_smoke.sp``, which drives the
-library through the bridges, checks 18 line changes against their edges, the
+library through the bridges, checks 22 line changes against their edges, the
 sampling of ``decision``, ``cal_done``, the gain word and the first data. It takes
 about 3 s of CPU time. ``make -f rtl/rtl.mk lint-rtl`` runs Verilator lint with
 ``-Wall`` and a Yosys synthesis that fails on any latch.

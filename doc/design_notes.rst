@@ -682,3 +682,29 @@ Operating point of the block benches
    on vdd alone, every configuration converges at every corner with and without
    the latch nodeset, and the nodesets are taken back. The comparator still has
    no preferred state in DC.
+
+Calibration frame racing the top-plate switches
+   A calibration frame moved the forced code on the edge where ``sample_top``
+   fell. With ``sample`` low the coarse bottom plates already sit on the
+   references, so the bit drivers moved them while the top-plate switches
+   were still opening, and the level-15 residue depended on which driver chain
+   won. Level 16 is the sampling pattern and does not move. The word came out
+   high by about half the level-15 error, and every code carried that fraction
+   of its residue. ``calibrate_dc`` did not show it, because its four inputs
+   had fine codes near mid-range. It now also converts 380 and 700 (+12.5 LSB
+   from the cell's centre) and inputs 2.5 LSB inside the thresholds at 224 and
+   800. Before the repair that bench gave a word of 321 at ss_hot and read 378,
+   698, 219 and 804 for them, 2 LSB each with the sign of the residue (R20).
+   At ff, 1.08 V, 85 C with best-case passives the word was 372 and the worst
+   error 4 LSB (R22).
+
+   The frame now opens the top plates at cycle 2 with nothing else moving,
+   moves the forced code and the dummy step at cycle 3 under reset, and
+   releases reset at cycle 4, where no bottom plate moves. The fine window
+   shifts by one cycle and the seventh decision is added to the sum straight
+   from ``decision`` at the frame's last edge, so the frame stays 16 cycles
+   and ``cal_done`` still rises 138 cycles after reset release. The words are
+   270, 265, 267 and 271 at tt, ss_cold, ss_hot and ff_hot, and every one of
+   the eight inputs converts within 1 LSB at every corner (R21). At ff,
+   1.08 V, 85 C with best-case passives the word is 270 and the worst error
+   1 LSB (R23). ``W_RESET`` follows the tt word.

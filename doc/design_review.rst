@@ -343,3 +343,9 @@ release of reset ample even for a slow chain, and the added power negligible
      - ``calibrate_dc`` at ss_cold gives the same gain word as the other
        corners within one count (in CI); the eight frames' common mode is not
        compared (pending ``cmfb_frame_settling``).
+   * - DR33
+     - A frame moved its forced code where the top plates open, so W raced
+       two driver chains (321 at ss_hot).
+     - serious
+     - Code moved one edge later under reset, which ends an edge after.
+     - Testbench order check, ``calibrate_dc`` large residues.

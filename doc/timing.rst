@@ -120,17 +120,28 @@ Calibration keeps ``sample`` low, so the TGs stay open and the top plates sample
 ``vcm`` with the bottom plates on the pattern ``10000``, whose differential weight
 is zero. The input is thereby shorted without loading the driver.
 
-========== ========== ============== ========== ======== ========= ======= ======= =============
-Cycle      sample_top code4..0       dummy_step reset    connect   track   enable  refresh
-========== ========== ============== ========== ======== ========= ======= ======= =============
-0, 1       1          10000          0          1        0         0       0       1
-2          0          15 or 16       0          1        0         0       0       0
-3          0          15 or 16       1          0        0         0       0       0
-4 to 7     0          15 or 16       1          0        1         1       0       0
-8          0          15 or 16       1          0        1         0       1       0
-9 to 14    0          15 or 16       1          1        0         0       1       0
-15         0          15 or 16       1          1        0         0       0       0
-========== ========== ============== ========== ======== ========= ======= ======= =============
+========== ========== ============== ========== ====== ======== ========= ======= ======= =========
+Cycle      sample_top code4..0       dummy_step select reset    connect   track   enable  refresh
+========== ========== ============== ========== ====== ======== ========= ======= ======= =========
+0, 1       1          10000          0          0      1        0         0       0       1
+2          0          10000          0          1      1        0         0       0       0
+3          0          15 or 16       1          1      1        0         0       0       0
+4          0          15 or 16       1          1      0        0         0       0       0
+5 to 8     0          15 or 16       1          0      0        1         1       0       0
+9          0          15 or 16       1          0      0        1         0       1       0
+10 to 15   0          15 or 16       1          0      1        0         0       1       0
+========== ========== ============== ========== ====== ======== ========= ======= ======= =========
+
+The top plates open at the start of cycle 2 and nothing else moves on that edge.
+The forced code and the dummy step follow at the start of cycle 3 with the
+amplifier still in reset, and reset is released at the start of cycle 4, where no
+bottom plate moves. A bottom plate that moves while the top-plate switches are
+still opening leaves a residue that depends on which driver chain is faster, and
+the frame would then measure a gain that conversions never see. The coarse pair is
+selected from cycle 2 until ``connect`` rises, with ``enable`` low, as in a
+conversion. Amplification in cycles 5 to 9 has the conversion's length, the fine
+top plates are released at the start of cycle 9, and the fine decisions are taken
+in cycles 9 to 15, the last one at the edge that ends the frame.
 
 Frames run with ``D1`` = 15, 16, 16, 15, 15, 16, 16, 15 and dither positions
 ``k`` = 0, 0, 1, 1, 2, 2, 3, 3, so each level is converted once at each position

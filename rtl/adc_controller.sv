@@ -1,6 +1,6 @@
 // Sequencer, code combination and gain calibration of the two-step SAR converter.
 module adc_controller #(
-  parameter logic [9:0] W_RESET = 10'd298  // gain word that calibration measures at tt
+  parameter logic [9:0] W_RESET = 10'd270  // gain word that calibration measures at tt
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -44,7 +44,8 @@ module adc_controller #(
   localparam logic [4:0] LEVEL_LOW          = 5'd15;
   localparam logic [4:0] LEVEL_HIGH         = 5'd16;
   localparam logic [4:0] CONVERT_RESTORE    = 5'd12;  // cycle before the fine top plates track
-  localparam logic [4:0] FRAME_RESTORE      = 5'd3;
+  localparam logic [4:0] FRAME_RESTORE      = 5'd4;
+  localparam logic [4:0] FRAME_FORCE        = 5'd2;   // forced code moves at the end of this cycle
   localparam logic [3:0] DIVIDER_CYCLES     = 4'd9;
   localparam logic signed [10:0] WORD_MIN   = 11'sd128;
   localparam logic signed [10:0] WORD_MAX   = 11'sd511;
@@ -204,19 +205,23 @@ module adc_controller #(
         l.track      = c >= 5'd13 && c <= 5'd16;
       end
 
+      // Top plates open at cycle 2 with nothing else moving, the forced code and the dummy step
+      // follow at cycle 3 under reset, and reset is released at cycle 4, where no bottom plate
+      // moves. A bottom plate moved while the top-plate switches open leaves a residue that
+      // depends on which driver chain wins.
       MODE_CALIBRATE: begin
         l.sample     = 1'b0;
         l.sample_top = c <= 5'd1;
         l.dummy_step = c >= 5'd3;
-        l.enable     = c >= 5'd8 && c <= 5'd14;
-        l.select     = 1'b0;
-        l.reset      = c <= 5'd2 || c >= 5'd9;
-        l.connect    = c >= 5'd4 && c <= 5'd8;
+        l.enable     = c >= 5'd9;
+        l.select     = c >= 5'd2 && c <= 5'd4;
+        l.reset      = c <= 5'd3 || c >= 5'd10;
+        l.connect    = c >= 5'd5 && c <= 5'd9;
         l.refresh    = c <= 5'd1;
-        l.track      = c >= 5'd4 && c <= 5'd7;
+        l.track      = c >= 5'd5 && c <= 5'd8;
 
         // dither moves on the edge where track falls
-        if (c >= 5'd8) begin
+        if (c >= 5'd9) begin
           l.dither_p = {k == 2'd3, k != 2'd0};
           l.dither_n = {1'b0, k[1]};
         end
@@ -289,7 +294,7 @@ module adc_controller #(
     end else if (mode == MODE_CONVERT && cycle == LAST_CONVERT_CYCLE) begin
       code      <= COARSE_START;
       sample_d1 <= code;
-    end else if (mode == MODE_CALIBRATE && cycle == 5'd1) begin
+    end else if (mode == MODE_CALIBRATE && cycle == FRAME_FORCE) begin
       code <= level_low ? LEVEL_LOW : LEVEL_HIGH;
     end else if (mode == MODE_CALIBRATE && cycle == LAST_FRAME_CYCLE) begin
       code <= COARSE_START;
@@ -313,9 +318,9 @@ module adc_controller #(
         fine_decides = 1'b1;
         fine_step    = 3'(cycle + 5'd3);
       end
-    end else if (mode == MODE_CALIBRATE && cycle >= 5'd8 && cycle <= 5'd14) begin
+    end else if (mode == MODE_CALIBRATE && cycle >= 5'd9) begin
       fine_decides = 1'b1;
-      fine_step    = 3'(cycle - 5'd8);
+      fine_step    = 3'(cycle - 5'd9);
     end
   end
 
@@ -383,9 +388,17 @@ module adc_controller #(
   end
 
   // CALIBRATION SUM
-  // W is the sum of D2 at level 15 less the sum at level 16, in eighth steps.
-  assign word_measured = level_low ? word_sum + $signed({4'b0, fcode})
-                                   : word_sum - $signed({4'b0, fcode});
+  // W is the sum of D2 at level 15 less the sum at level 16, in eighth steps. The last fine
+  // decision of a frame arrives at the edge that ends it, so both sums are formed beforehand
+  // and the decision selects one, as in the code combination.
+  logic signed [10:0] frame_fine_even;
+  logic signed [10:0] word_even;
+  logic signed [10:0] word_odd;
+
+  assign frame_fine_even = $signed({4'b0, fcode[6:1], 1'b0});
+  assign word_even       = level_low ? word_sum + frame_fine_even : word_sum - frame_fine_even;
+  assign word_odd        = level_low ? word_even + 11'sd1 : word_even - 11'sd1;
+  assign word_measured   = decision ? word_odd : word_even;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                 word_sum <= '0;

@@ -1,6 +1,6 @@
 // Controller behind packed vectors for ngspice d_cosim.
 module adc_cosim #(
-  parameter logic [9:0] W_RESET = 10'd298
+  parameter logic [9:0] W_RESET = 10'd270
 ) (
   input  logic [15:0] inputs,
   output logic [31:0] outputs_lower,  // output word bits 31 to 0

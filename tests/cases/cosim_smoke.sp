@@ -22,9 +22,9 @@ rlow low_source low 50
 * held just before it.
 * Fine bits 6 to 0 read at 1515.05 ns to 1575.05 ns are 1110011 (D2 = 115).
 vdecision decision_source 0 pwl(
-+ 0 0 50n 0 50.1n {vdd} 210n {vdd} 210.1n 0
-+ 530n 0 530.1n {vdd} 850n {vdd} 850.1n 0
-+ 1170n 0 1170.1n {vdd} 1330n {vdd} 1330.1n 0
++ 0 0 50n 0 50.1n {vdd} 220n {vdd} 220.1n 0
++ 540n 0 540.1n {vdd} 860n {vdd} 860.1n 0
++ 1180n 0 1180.1n {vdd} 1340n {vdd} 1340.1n 0
 + 1415.15n 0 1415.25n {vdd} 1425.15n {vdd} 1425.25n 0
 + 1434.85n 0 1434.95n {vdd} 1444.85n {vdd} 1444.95n 0
 + 1510n 0 1510.1n {vdd} 1540n {vdd} 1540.1n 0
@@ -97,6 +97,10 @@ let t_cal_track_fall = -1
 let t_cal_reset_rise = -1
 let t_cal_top_fall = -1
 let t_cal_dither = -1
+let t_cal_select_rise = -1
+let t_cal_select_fall = -1
+let t_cal_dummy_rise = -1
+let t_cal_reset_fall = -1
 let t_cal_done = -1
 let t_valid = -1
 let t_preset_fall = -1
@@ -108,8 +112,8 @@ meas tran t_sample_top_fall when v(sample_top)=0.6 fall=1 td=1340n
 meas tran t_second_sample when v(sample)=0.6 rise=2
 meas tran t_enable_rise when v(enable)=0.6 rise=1 td=1340n
 meas tran t_enable_fall when v(enable)=0.6 fall=1 td=1340n
-meas tran t_select_rise when v(select)=0.6 rise=1
-meas tran t_select_fall when v(select)=0.6 fall=1
+meas tran t_select_rise when v(select)=0.6 rise=1 td=1340n
+meas tran t_select_fall when v(select)=0.6 fall=1 td=1340n
 meas tran t_dummy_rise when v(dummy_step)=0.6 rise=1 td=1340n
 meas tran t_track_rise when v(track)=0.6 rise=1 td=1340n
 meas tran t_track_fall when v(track)=0.6 fall=1 td=1340n
@@ -120,6 +124,10 @@ meas tran t_refresh_fall when v(refresh)=0.6 fall=1 td=1340n
 meas tran t_cal_top_fall when v(sample_top)=0.6 fall=1 td=60n
 meas tran t_cal_track_fall when v(track)=0.6 fall=1 td=60n
 meas tran t_cal_reset_rise when v(reset)=0.6 rise=1 td=60n
+meas tran t_cal_select_rise when v(select)=0.6 rise=1
+meas tran t_cal_select_fall when v(select)=0.6 fall=1
+meas tran t_cal_dummy_rise when v(dummy_step)=0.6 rise=1
+meas tran t_cal_reset_fall when v(reset)=0.6 fall=1 td=60n
 meas tran t_cal_dither when v(dither_p0)=0.6 rise=1
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
 meas tran t_valid when v(valid)=0.6 rise=1
@@ -135,8 +143,8 @@ if output_delay lt 0 or output_delay gt 1n
 end
 
 * Edge number of every measured line change, against the table
-let edges = vector(18)
-let expected = vector(18)
+let edges = vector(22)
+let expected = vector(22)
 let edges[0] = t_first_sample
 let expected[0] = 129
 let edges[1] = t_sample_top_fall
@@ -168,14 +176,22 @@ let expected[13] = 135
 let edges[14] = t_cal_top_fall
 let expected[14] = 3
 let edges[15] = t_cal_track_fall
-let expected[15] = 9
+let expected[15] = 10
 let edges[16] = t_cal_reset_rise
-let expected[16] = 10
+let expected[16] = 11
 let edges[17] = t_cal_dither
-let expected[17] = 41
+let expected[17] = 42
+let edges[18] = t_cal_select_rise
+let expected[18] = 3
+let edges[19] = t_cal_select_fall
+let expected[19] = 6
+let edges[20] = t_cal_dummy_rise
+let expected[20] = 4
+let edges[21] = t_cal_reset_fall
+let expected[21] = 5
 let edge_numbers = (edges - edge_time - output_delay) / period
 let index = 0
-repeat 18
+repeat 22
   let measured_edge = edge_numbers[index]
   let expected_edge = expected[index]
   if abs(measured_edge - expected_edge) gt 0.01

@@ -3,7 +3,7 @@
 module tb_adc_controller;
 
   // DEVICE UNDER TEST
-  localparam logic [9:0] W_RESET = 10'd296;
+  localparam logic [9:0] W_RESET = 10'd270;
   localparam int FRAMES = 8;
 
   logic       clk = 1'b0;
@@ -88,10 +88,11 @@ module tb_adc_controller;
 
   localparam logic [0:15] FRAME_SAMPLE_TOP   = 16'b1100000000000000;
   localparam logic [0:15] FRAME_DUMMY        = 16'b0001111111111111;
-  localparam logic [0:15] FRAME_RESET        = 16'b1110000001111111;
-  localparam logic [0:15] FRAME_CONNECT      = 16'b0000111110000000;
-  localparam logic [0:15] FRAME_TRACK        = 16'b0000111100000000;
-  localparam logic [0:15] FRAME_ENABLE       = 16'b0000000011111110;
+  localparam logic [0:15] FRAME_RESET        = 16'b1111000000111111;
+  localparam logic [0:15] FRAME_CONNECT      = 16'b0000011111000000;
+  localparam logic [0:15] FRAME_TRACK        = 16'b0000011110000000;
+  localparam logic [0:15] FRAME_ENABLE       = 16'b0000000001111111;
+  localparam logic [0:15] FRAME_SELECT       = 16'b0011100000000000;
   localparam logic [0:15] FRAME_REFRESH      = 16'b1100000000000000;
 
   // calibration order: level 15 marked by a one, and dither positions
@@ -101,7 +102,7 @@ module tb_adc_controller;
   // BEHAVIOURAL CONVERTER
   // Input in LSB about mid-scale. The fine value is in half fine steps, so
   // D2 = floor(fine_held + k / 4) and the true gain word is real-valued.
-  real gain_true = 296.0;
+  real gain_true = 270.4;
   real coarse_offset = 0.0;
   bit  forced = 1'b0;          // decisions from target codes instead of the input
 
@@ -150,6 +151,9 @@ module tb_adc_controller;
   int unknown_errors, valid_errors, table_errors, sample_errors;
   int preset_errors, hold_count;
   int order_errors, order_count, tracking_errors;
+  int frame_order_errors, frame_order_count;
+  string frame_order_message;
+  logic [4:0] previous_code;
   string table_message, order_message, tracking_message;
 
   int  data_events, combination_errors, flag_errors, valid_low_errors;
@@ -245,6 +249,10 @@ module tb_adc_controller;
         held_fcode  = d2;
         held_dither = '0;
       end
+      if (previous_phase == PHASE_CALIBRATE && previous_cycle == 15) begin
+        held_fcode  = fcode;
+        held_dither = {dither_p, dither_n};
+      end
 
       // TABLE
       if (phase == PHASE_CONVERT) begin
@@ -281,27 +289,24 @@ module tb_adc_controller;
           expect_line("sample_top", sample_top, FRAME_SAMPLE_TOP[phase_cycle]);
           expect_line("dummy_step", dummy_step, FRAME_DUMMY[phase_cycle]);
           expect_line("enable", enable, FRAME_ENABLE[phase_cycle]);
-          expect_line("select", select, 1'b0);
+          expect_line("select", select, FRAME_SELECT[phase_cycle]);
           expect_line("reset", reset, FRAME_RESET[phase_cycle]);
           expect_line("connect", connect, FRAME_CONNECT[phase_cycle]);
           expect_line("refresh", refresh, FRAME_REFRESH[phase_cycle]);
           expect_line("track", track, FRAME_TRACK[phase_cycle]);
-          if (phase_cycle <= 1) expect_line("code start", code == 5'b10000, 1'b1);
-          if (phase_cycle <= 2) begin
+          // no bottom plate moves where the top plates open (2) or reset is released (4)
+          if (phase_cycle <= 2) expect_line("code start", code == 5'b10000, 1'b1);
+          if (phase_cycle <= 3) begin
             expect_line("fcode held", fcode == held_fcode, 1'b1);
             expect_line("dither held", {dither_p, dither_n} == held_dither, 1'b1);
             hold_count++;
           end
-          if (phase_cycle >= 3 && phase_cycle <= 8) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
-          if (phase_cycle >= 3 && phase_cycle <= 7) expect_line("dither at rest", |{dither_p, dither_n}, 1'b0);
-          if (phase_cycle == 15) begin
-            held_fcode  = fcode;
-            held_dither = {dither_p, dither_n};
-          end
-          if (phase_cycle == 2) frame_level = code;
-          if (phase_cycle > 2) expect_line("code held", code == 5'(frame_level), 1'b1);
-          if (phase_cycle == 8) frame_dither = dither_moves();
-          if (phase_cycle > 8) expect_line("dither held", dither_moves() == frame_dither, 1'b1);
+          if (phase_cycle >= 4 && phase_cycle <= 9) expect_line("fcode trial", fcode == 7'b1000000, 1'b1);
+          if (phase_cycle >= 4 && phase_cycle <= 8) expect_line("dither at rest", |{dither_p, dither_n}, 1'b0);
+          if (phase_cycle == 3) frame_level = code;
+          if (phase_cycle > 3) expect_line("code held", code == 5'(frame_level), 1'b1);
+          if (phase_cycle == 9) frame_dither = dither_moves();
+          if (phase_cycle > 9) expect_line("dither held", dither_moves() == frame_dither, 1'b1);
         end
       end
 
@@ -325,6 +330,16 @@ module tb_adc_controller;
           order_message = $sformatf("reset high on the edge where track falls, at %0t", $time);
         end
       end
+      // Frame: no bottom plate moves on the edge where the top plates open or reset is released.
+      if (phase == PHASE_CALIBRATE && ((previous_sample_top && !sample_top) || (previous_reset && !reset))) begin
+        frame_order_count++;
+        if (code !== previous_code || dummy_step !== previous_dummy) begin
+          if (frame_order_errors == 0)
+            frame_order_message = $sformatf("bottom plates move in frame cycle %0d at %0t", phase_cycle, $time);
+          frame_order_errors++;
+        end
+      end
+
       if (track && (!connect || reset)) begin
         tracking_errors++;
         tracking_message = $sformatf("amplifier not in its loop while tracking, at %0t", $time);
@@ -408,6 +423,7 @@ module tb_adc_controller;
     previous_dummy      = dummy_step;
     previous_track      = track;
     previous_reset      = reset;
+    previous_code       = code;
   end
 
   always @(posedge clk) if (!rst_n) clocked_in_reset = 1'b1;
@@ -613,11 +629,13 @@ module tb_adc_controller;
     order_errors   = 0;
     order_count    = 0;
     tracking_errors = 0;
+    frame_order_errors = 0;
+    frame_order_count  = 0;
     preset_errors  = 0;
     hold_count     = 0;
 
     // power-up calibration at the typical gain and at the ends of the gain range
-    calibrate_and_ramp("typical gain", 296.3, 6.0, 1'b1);
+    calibrate_and_ramp("typical gain", 270.4, 6.0, 1'b1);
     calibrate_and_ramp("fine gain 1.0", 256.0, -6.0, 1'b1);
     calibrate_and_ramp("fine gain 0.95", 256.0 / 0.95, 6.0, 1'b1);
     calibrate_and_ramp("fine gain 0.9", 256.0 / 0.9, -6.0, 1'b1);
@@ -685,6 +703,9 @@ module tb_adc_controller;
     if (order_errors == 0) order_message = $sformatf("only %0d track releases seen", order_count);
     check("DR6 reset one cycle after track falls", order_errors == 0 && order_count > 100, order_message);
     check("amplifier in its loop while tracking", tracking_errors == 0, tracking_message);
+    if (frame_order_errors == 0) frame_order_message = $sformatf("only %0d frame edges seen", frame_order_count);
+    check("frame bottom plates still where top plates open and reset is released",
+          frame_order_errors == 0 && frame_order_count > 100, frame_order_message);
     check("CMFB preset through reset only", preset_errors == 0, $sformatf("%0d cycles wrong", preset_errors));
     check("fine code held until the cycle before tracking", hold_count > 10000,
           $sformatf("only %0d cycles of held fine code seen", hold_count));
