@@ -31,7 +31,10 @@ carry on-chip decoupling (`decap`), damped against their bond wires.
 ## Results
 
 The figures below come from the CI run R19, a whole `.ci/run` on a clean clone
-of 0011a12 with an empty HOME. The residue amplifier and the CMFB are drawn
+of 0011a12 with an empty HOME, except the rows of `calibrate_dc`, which come
+from R21 on the repaired calibration frame (`doc/design_notes.rst`,
+"Calibration frame racing the top-plate switches"). The `supply_ripple` and
+`convert_sine` rows of R19 were made with the earlier frame and its words. The residue amplifier and the CMFB are drawn
 (`layout/`), DRC clean and LVS matched, and every bench of
 `signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
 only), so a figure of a bench that contains them is marked extracted. The other
@@ -47,11 +50,11 @@ tt (R19).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R19 | met |
-| dc_accuracy | at most 2 LSB | 0 | 0 | 1 | 0 | extracted | R19 | met |
-| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R19 | met |
-| analog_power | at most 2.1 mW at tt | 1.619 |  |  |  | extracted | R19 | met |
-| ref_spread (DR26) | at most 0.1 mV | 0.0036 | 0.0027 | 0.0046 | 0.0044 | extracted | R19 | met |
+| calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R21 | met |
+| dc_accuracy (eight inputs) | at most 2 LSB | 1 | 1 | 1 | 1 | extracted | R21 | met |
+| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R21 | met |
+| analog_power | at most 2.1 mW at tt | 1.617 |  |  |  | extracted | R21 | met |
+| ref_spread (DR26) | at most 0.1 mV | 0.0033 | 0.0027 | 0.0046 | 0.0044 | extracted | R21 | met |
 | convert_typical | at most 2 LSB at tt | 1.04 |  |  |  | extracted | R19 | met |
 | ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R19 | met |
 | core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R19 | met |
@@ -93,19 +96,20 @@ are run by `signoff run` on a copy. R19 caught both. `signoff/residue_amp.toml` 
 the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
 
-The gain words that calibration measures are 298 (tt), 298 (ss_cold), 321
-(ss_hot) and 299 (ff_hot) in eighth fine steps (R19, `calibrate_dc`). The tt
-word is the controller's reset value, and `supply_ripple` preloads each
-corner's word from `benches/ripple_words.inc`. At `reltol=1e-4`, alone or with
-`chgtol=1e-13`, the words come out one count higher at tt, ss_cold and ff_hot
-with every code the same (R12 and R16, `doc/design_notes.rst`); that setting
-took the CI past its CPU bound (R18), so the decks keep `reltol=1e-3
-chgtol=1e-13`. Two mismatch seeds at tt gave dc_error 1 and 2 LSB, no coarse
-miss and words 297 and 300 on the circuit of cdc4a79 (R13,
-`doc/crossings.rst`). The residue amplifier's PMOS boosters have their
-compensation capacitors on vdd since R18, which raised the worst
-`amp_psrr_37mhz` from 39.8 to 44.66 dB at tt. `signoff/pending` lists every
-open item with its reason.
+The gain words that calibration measures are 270 (tt), 265 (ss_cold), 267
+(ss_hot) and 271 (ff_hot) in eighth fine steps (R21, `calibrate_dc`), and 270
+at ff, 1.08 V, 85 C with best-case passives, where the eight DC inputs convert
+within 1 LSB as well (R23, outside CI). The tt word is the controller's reset
+value, and `supply_ripple` preloads each corner's word from
+`benches/ripple_words.inc`. On the earlier frame, `reltol=1e-4`, alone or with
+`chgtol=1e-13`, gave words one count higher at tt, ss_cold and ff_hot with every
+code the same (R12 and R16, `doc/design_notes.rst`); that setting took the CI
+past its CPU bound (R18), so the decks keep `reltol=1e-3 chgtol=1e-13`. Two
+mismatch seeds at tt gave dc_error 1 and 2 LSB, no coarse miss and words 297
+and 300 on the circuit of cdc4a79 (R13, `doc/crossings.rst`), also on the
+earlier frame. The residue amplifier's PMOS boosters have their compensation
+capacitors on vdd since R18, which raised the worst `amp_psrr_37mhz` from 39.8
+to 44.66 dB at tt. `signoff/pending` lists every open item with its reason.
 
 | Run | Command | Circuits at |
 |---|---|---|
@@ -124,6 +128,10 @@ open item with its reason.
 | R17 | `make ripple-words` with the decks at `reltol=1e-4 chgtol=1e-13` (299, 299, 321, 300) | abeda52 |
 | R18 | `.ci/run` on a clean clone, 8 cores: passed, SIGNOFF OPEN, but 220.5 CPU minutes | 201f92b |
 | R19 | `.ci/run` on a clean clone, 8 cores: passed, SIGNOFF OPEN | 0011a12 |
+| R20 | `signoff sim` of `calibrate_dc` at ss_hot with the eight DC inputs, on the earlier frame: W = 321, dc_error 2 LSB | 2c6bd15 |
+| R21 | `make ripple-words` on the repaired frame (270, 265, 267, 271) | 4976664 |
+| R22 | `calibrate_dc` of R20 at ff, 1.08 V, 85 C, best-case passives, outside CI: W = 372, dc_error 4 LSB | 2c6bd15 |
+| R23 | the same on the repaired frame: W = 270, dc_error 1 LSB | 4976664 |
 
 ## CPU time
 
@@ -188,25 +196,31 @@ converter.
 
 ## A conversion on transistors
 
-`make converter` prints each conversion of `calibrate_dc`. At tt (R19):
+`make converter` prints each conversion of `calibrate_dc`. At tt (R21):
 
 ```
 conversion at   1645.3 ns: D1  1 D2  47 code   40
-conversion at   1845.3 ns: D1 11 D2  46 code  360
+conversion at   1845.3 ns: D1 11 D2  46 code  359
 conversion at   2045.3 ns: D1 20 D2  73 code  660
 conversion at   2245.3 ns: D1 30 D2  74 code  980
-cal_conversions = 6.87605
-dc_error_lsb = 0
+conversion at   2445.3 ns: D1 11 D2  90 code  380
+conversion at   2645.3 ns: D1 21 D2  89 code  700
+conversion at   2845.3 ns: D1  6 D2  93 code  221
+conversion at   3045.3 ns: D1 25 D2  34 code  802
+cal_conversions = 6.8761
+dc_error_lsb = 1
 coarse_misses = 0
-gain_word = 298
+gain_word = 270
 word_error = 0
 ```
 
-The inputs sit at the centres of codes 40, 360, 660 and 980, 8 to 20 LSB from
-a coarse threshold, and every coarse code is the ideal one at every corner. In
-the first converter the first two came out one coarse code low, because the
-comparator's unselected fine pair moved its threshold (DR14,
-`doc/design_notes.rst`).
+The first four inputs sit at the centres of codes 40, 360, 660 and 980, 8 to
+20 LSB from a coarse threshold. The other four leave the largest residues of
+both signs that correct coarse decisions give: 380 and 700 lie 12.5 LSB above
+their cell's centre, and 221 and 802 lie 2.5 LSB inside the thresholds at 224
+and 800. Every coarse code is the ideal one at every corner. In the first
+converter the first two came out one coarse code low, because the comparator's
+unselected fine pair moved its threshold (DR14, `doc/design_notes.rst`).
 
 ## Using it
 
