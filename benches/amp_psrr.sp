@@ -24,9 +24,10 @@ vcm_source vcm_s 0 0.6
 rvcm vcm_s vcm 50
 vocm_source vocm_s 0 0.53
 rvocm vocm_s vocm 50
-ibias_source 0 ibias 20u
-ribias ibias 0 1meg
-cibias ibias 0 1p
+* bias source as on the converter's board, from vdd
+ibias_source vdd ibias 20u
+ribias vdd ibias 1meg
+cibias vdd ibias 1p
 
 * The coarse DAC gets its own vrefp, which carries the signal. At D1 = 16 it sits under 16 units of
 * the P side and 15 of the N side, so 1 V on it is a residue of 1/32 V at the converter input.

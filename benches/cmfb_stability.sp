@@ -30,9 +30,10 @@ vcm_source vcm_s 0 0.6
 rvcm vcm_s vcm 50
 vocm_source vocm_s 0 0.53
 rvocm vocm_s vocm 50
-ibias_source 0 ibias 20u
-ribias ibias 0 1meg
-cibias ibias 0 1p
+* bias source as on the converter's board, from vdd
+ibias_source vdd ibias 20u
+ribias vdd ibias 1meg
+cibias vdd ibias 1p
 
 * INPUT
 vinp_source vinp_s 0 0.6

@@ -708,3 +708,16 @@ Calibration frame racing the top-plate switches
    the eight inputs converts within 1 LSB at every corner (R21). At ff,
    1.08 V, 85 C with best-case passives the word is 270 and the worst error
    1 LSB (R23). ``W_RESET`` follows the tt word.
+
+   A copy of ``calibrate_dc`` at tt on the mended frame, with the amplifier
+   output saved and two more inputs at the centres of codes 511 and 512
+   (residues of +15.5 and -15.5 LSB with ``D1`` = 15 and 16, the frames'
+   levels), read the differential output where ``track`` falls (R25). The
+   frames gave +0.367 to +0.371 V at level 15 and -0.371 to -0.375 V at level
+   16, 23.20 mV per LSB of residue. The two conversions gave +0.3452 and
+   -0.3473 V, 22.34 mV per LSB, so the conversions amplify 3.8 % less than the
+   frames near mid-scale, about 0.6 LSB at the ends of the residue range, and
+   the two inputs read 510 and 513. A conversion still releases reset on the
+   edge where the dummy step moves, and bit 0 too when ``D1`` is even (DR41),
+   which the frame no longer does. That order is the likeliest cause, but it
+   was not isolated (``frame_conversion_gain`` in ``signoff/pending``).
