@@ -132,7 +132,7 @@ to 44.66 dB at tt. `signoff/pending` lists every open item with its reason.
 | R21 | `make ripple-words` on the repaired frame (270, 265, 267, 271) | 4976664 |
 | R22 | `calibrate_dc` of R20 at ff, 1.08 V, 85 C, best-case passives, outside CI: W = 372, dc_error 4 LSB | 2c6bd15 |
 | R23 | the same on the repaired frame: W = 270, dc_error 1 LSB | 4976664 |
-| R24 | `signoff sim` of `amp_psrr` at ff_hot and tt, 10 seeds, with the bias source on vdd: 33.6 and 36.2 dB | 690abbc and the bench change |
+| R24 | `signoff sim` of `amp_psrr` at ff_hot and tt, 10 seeds, with the bias source on vdd: 33.6 and 36.2 dB | b3bdfb3 |
 | R25 | a copy of `calibrate_dc` at tt with the amplifier output saved and inputs at codes 511 and 512, outside CI | 4976664 |
 
 ## CPU time
