@@ -3,8 +3,9 @@ Residue amplifier differential supply rejection in closed loop
 .param signal_ac=1 supply_ac=0 aid_ohms=1meg
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
-* ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
-.options rshunt=1e12
+* ss_cold to pin the operating point; a 10 Gohm shunt on every node does it. With the bias source
+* on vdd, 1 Tohm lost the operating point for some seeds at ss_cold and ff_hot.
+.options rshunt=1e10
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd} ac {supply_ac}
@@ -64,7 +65,7 @@ rlow low_s low 50
 
 * BLOCKS
 xcoarse vinp vinn coarse_refp vrefn vcm topp topn sample sample_top high low low low low dummy_step vdd 0 coarse_dac
-xamp topp topn outp outn cmctl cmbias ibias reset connect vdd 0 residue_amp
+xamp topp topn outp outn cmctl cmbias ibias reset connect low vdd 0 residue_amp
 xcmfb outp outn cmctl vocm cmbias refresh 0 vdd 0 cmfb
 xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
 xcomparator topn topp finep finen high low low decision vdd 0 comparator

@@ -60,7 +60,7 @@ rlow low_s low 50
 
 * BLOCKS
 xcoarse vinp vinn vrefp vrefn vcm topp topn sample sample_top high low low low low dummy_step vdd 0 coarse_dac
-xamp topp topn outp outn cmctl cmbias ibias reset connect vdd 0 residue_amp
+xamp topp topn outp outn cmctl cmbias ibias reset connect low vdd 0 residue_amp
 xcmfb outp outn cmctl vocm cmbias refresh 0 vdd 0 cmfb
 xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
 xcomparator topn topp finep finen high low low decision vdd 0 comparator
@@ -84,10 +84,12 @@ bhold cmctl 0 i=(1-u(time))*(v(cmctl)-v(aid))
 .control
 set num_threads=1
 * four conversions, each read at the end of the 40 ns window
+* Steps of at most 0.2 ns: with the bias source on vdd, steps grown to 0.5 ns in the quiet first
+* 60 ns stopped on a too small time step at tt and ss_cold.
 alterparam vdiff = 0.0535
 reset
 save v(outp) v(outn)
-tran 0.5n 172n
+tran 0.5n 172n 0 0.2n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -96,7 +98,7 @@ destroy all
 alterparam vdiff = -0.0035
 reset
 save v(outp) v(outn)
-tran 0.5n 172n
+tran 0.5n 172n 0 0.2n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -105,7 +107,7 @@ destroy all
 alterparam vdiff = 0.068
 reset
 save v(outp) v(outn)
-tran 0.5n 172n
+tran 0.5n 172n 0 0.2n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -114,7 +116,7 @@ destroy all
 alterparam vdiff = -0.018
 reset
 save v(outp) v(outn)
-tran 0.5n 172n
+tran 0.5n 172n 0 0.2n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n

@@ -60,7 +60,7 @@ rlow low_s low 50
 
 * BLOCKS
 xcoarse vinp vinn vrefp vrefn vcm topp topn sample sample_top high low low low low dummy_step vdd 0 coarse_dac
-xamp topp topn outp outn cmctl cmbias ibias reset connect vdd 0 residue_amp
+xamp topp topn outp outn cmctl cmbias ibias reset connect low vdd 0 residue_amp
 xcmfb outp outn cmctl vocm cmbias refresh 0 vdd 0 cmfb
 xfine outp outn vrefp vrefn finep finen track high low low low low low low low low low low vdd 0 fine_dac
 xcomparator topn topp finep finen high low low decision vdd 0 comparator

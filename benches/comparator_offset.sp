@@ -64,7 +64,7 @@ rvinn vinn_s vinn 50
 * BLOCKS ON THE SUMMING NODES
 * coarse DAC tracking, amplifier in reset as during the coarse SAR, comparator on the coarse pair
 xcoarse vinp vinn vrefp vrefn vcm topp topn high sample_top high low low low low low vdd 0 coarse_dac
-xamp topp topn outp outn cmctl cmbias ibias high low vdd 0 residue_amp
+xamp topp topn outp outn cmctl cmbias ibias high low low vdd 0 residue_amp
 xcmfb outp outn cmctl vocm cmbias high low vdd 0 cmfb
 xcomparator topn topp finep finen clock high high decision vdd 0 comparator
 

@@ -14,7 +14,7 @@ xcoarse vinp vinn vrefp vrefn vcm topp topn sample sample_top
 xcomparator topn topp finep finen clock enable select decision vdd vss comparator
 
 * RESIDUE AMPLIFIER
-xamp topp topn outp outn cmctl cmbias ibias reset connect vdd vss residue_amp
+xamp topp topn outp outn cmctl cmbias ibias reset connect preset vdd vss residue_amp
 xcmfb outp outn cmctl vocm cmbias refresh preset vdd vss cmfb
 
 * FINE STAGE

@@ -1,4 +1,4 @@
-.subckt residue_amp topp topn outp outn cmctl cmbias ibias reset connect vdd vss
+.subckt residue_amp topp topn outp outn cmctl cmbias ibias reset connect preset vdd vss
 
 * The input gates stay on the top plates at all times, so no switch touches the summing nodes while
 * the coarse SAR moves them. During reset the output plate of Cf is shorted to its top plate, which
@@ -13,7 +13,7 @@ xm1 foldp topp tail vss sg13_lv_nmos w=100u l=0.5u ng=6 as=22.67p ad=17p ps=136.
 xm2 foldn topn tail vss sg13_lv_nmos w=100u l=0.5u ng=6 as=22.67p ad=17p ps=136.1u pd=102u
 * 28 units of xmb0 (560 uA), gm/ID 16 at 2.67 uA/um; 0.19 V across it at ss_cold. Drawn as 38
 * fingers, so that one finger is the replica's tail.
-xm0 tail ibias vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
+xm0 tail vbn vss vss sg13_lv_nmos w=210u l=0.5u ng=38 as=37.58p ad=35.7p ps=234.7u pd=222.9u
 
 * FOLDING CURRENT SOURCES
 * 19 units of xmb2 (380 uA), gm/ID 15.5 at L 0.5u, 0.83 uA/um (data/gmid/pmos_tt.csv)
@@ -41,13 +41,35 @@ xm10 srcn cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=6
 * BIAS
 * diode for the 20 uA ibias, gm/ID 16 at L 0.5u, 2.67 uA/um (data/gmid/nmos_tt.csv)
 xmb0 ibias ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmb1 vbp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* 50 kohm and 2 pF put the corner near 1.6 MHz, so supply current that the board's 1 pF couples into
+* the pin reaches the mirror gates 16 dB down at 10 MHz. rppd keeps tau within 82 to 120 ns over the
+* corners, where rhigh's spread and -2300 ppm/K would more than double it from ff_hot to ss_cold.
+* Eight segments and six plates fit the nmos row's depth.
+* The mirror gates add about 1.5 pF, so tau reaches about 200 ns at ss_cold and the first calibration
+* frame would run on a starved bias. xmbf shorts the filter while preset is high, until the first
+* clock edge after reset release; its charge moves the gates by about 0.3 mV when it opens.
+xmbf ibias preset vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrf1 ibias vbn1 vss rppd w=0.5u l=12u
+xrf2 vbn1 vbn2 vss rppd w=0.5u l=12u
+xrf3 vbn2 vbn3 vss rppd w=0.5u l=12u
+xrf4 vbn3 vbn4 vss rppd w=0.5u l=12u
+xrf5 vbn4 vbn5 vss rppd w=0.5u l=12u
+xrf6 vbn5 vbn6 vss rppd w=0.5u l=12u
+xrf7 vbn6 vbn7 vss rppd w=0.5u l=12u
+xrf8 vbn7 vbn vss rppd w=0.5u l=12u
+xcf1 vbn vss cap_cmim w=14.9u l=14.9u
+xcf2 vbn vss cap_cmim w=14.9u l=14.9u
+xcf3 vbn vss cap_cmim w=14.9u l=14.9u
+xcf4 vbn vss cap_cmim w=14.9u l=14.9u
+xcf5 vbn vss cap_cmim w=14.9u l=14.9u
+xcf6 vbn vss cap_cmim w=14.9u l=14.9u
+xmb1 vbp vbn vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * 20 uA pmos unit, gm/ID 15.5 at L 0.5u (data/gmid/pmos_tt.csv)
 xmb2 vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 * Starved diodes bias the replica's cascodes and the boosters' folded branches. They set refp and
 * refn, and so the voltage across xm3 and xm9, to about 0.13 V and 0.12 V at ss_hot. The nmos diode
 * doubles as the cascode bias of the boosters' mirrors.
-xmb4 vcp ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xmb4 vcp vbn vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xmb3 vcp vcp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmb5 vcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 xmb6 vcn vcn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
@@ -60,7 +82,7 @@ xmb6 vcn vcn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28
 xmr3 refp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
 xmr1 refp topp rtail vss sg13_lv_nmos w=2.63u l=0.5u ng=1 as=0.894p ad=0.894p ps=6.04u pd=6.04u
 xmr2 refp topn rtail vss sg13_lv_nmos w=2.63u l=0.5u ng=1 as=0.894p ad=0.894p ps=6.04u pd=6.04u
-xmr0 rtail ibias vss vss sg13_lv_nmos w=5.526u l=0.5u ng=1 as=1.879p ad=1.879p ps=11.73u pd=11.73u
+xmr0 rtail vbn vss vss sg13_lv_nmos w=5.526u l=0.5u ng=1 as=1.879p ad=1.879p ps=11.73u pd=11.73u
 xmr5 cmbias vcp refp vdd sg13_lv_pmos w=6.316u l=0.3u ng=1 as=2.147p ad=2.147p ps=13.31u pd=13.31u
 xmr7 cmbias vcn refn vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p ps=6.364u pd=6.364u
 xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p ps=6.364u pd=6.364u
@@ -71,7 +93,7 @@ xmr9 refn cmbias vss vss sg13_lv_nmos w=2.842u l=0.5u ng=1 as=0.9663p ad=0.9663p
 * 0.45 V.
 * 20 uA a side in the pair and 10 uA in each folded branch put the booster's unity-gain frequency
 * above the main loop's at ff_hot.
-xmbp0 tailbp ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
+xmbp0 tailbp vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbp1 foldrpu refp tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbp2 foldspu senseup tailbp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbp3 mirbp vcn mircbp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
@@ -82,7 +104,7 @@ xmbp5 mirbp vcp foldrpu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=
 xmbp6 boostpp vcp foldspu vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmbp7 foldrpu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
 xmbp8 foldspu vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u
-xmbn0 tailbn ibias vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
+xmbn0 tailbn vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 xmbn1 foldrnu refp tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbn2 foldsnu senseun tailbn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmbn3 mirbn vcn mircbn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
@@ -125,8 +147,8 @@ xmcp9 mirccp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xmcp10 mirocp mircp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcp5 mircp vcn foldrp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcp6 boostnp vcn foldsp vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmcp7 foldrp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
-xmcp8 foldsp ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcp7 foldrp vbn vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcp8 foldsp vbn vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 xmcn0 tailcn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
 xmcn1 foldrn refn tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcn2 foldsn senseln tailcn vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
@@ -136,8 +158,8 @@ xmcn9 mirccn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xmcn10 mirocn mircn vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn5 mircn vcn foldrn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xmcn6 boostnn vcn foldsn vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xmcn7 foldrn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
-xmcn8 foldsn ibias vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcn7 foldrn vbn vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
+xmcn8 foldsn vbn vss vss sg13_lv_nmos w=11.25u l=0.5u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u
 
 * FEEDBACK CAPACITORS
 * 2 Cu1 per side, the coarse array's own unit, so the gain of 16 is a unit ratio

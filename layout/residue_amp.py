@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rows import Block, cap, channel, item, nmos, open_channel, pmos, row, write  # noqa: E402
 
-PORTS = "topp topn outp outn cmctl cmbias ibias reset connect vdd vss".split()
+PORTS = "topp topn outp outn cmctl cmbias ibias reset connect preset vdd vss".split()
 SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boostpp="boostpn", boostnp="boostnn",
             tailbp="tailbn", foldrpu="foldrnu", foldspu="foldsnu", mirbp="mirbn", tailcp="tailcn", foldrp="foldrn",
             foldsp="foldsn", mircp="mircn", senseup="senseun", senselp="senseln", mircbp="mircbn", mirobp="mirobn",
@@ -12,10 +12,11 @@ SWAP = dict(topp="topn", outp="outn", foldp="foldn", srcp="srcn", fbp="fbn", boo
 SWAP.update({value: key for key, value in SWAP.items()})
 
 # Tracks from the nmos row up. The summing nodes sit against the nmos row with vss between them,
-# and every output and fold track has two quiet neighbours that run the whole width. Nets of one
+# the filtered bias and not the pin beside topn, and every output and fold track has two quiet
+# neighbours that run the whole width. Nets of one
 # half share a track with their mirror image.
-TRACKS = """topp vss topn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
-            mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b cmbias
+TRACKS = """topp vss topn vbn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
+            mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b preset cmbias
             vcp outp vdd outn vcn foldp vbp foldn refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
             tailbp/tailbn boostpp/boostpn senseup/senseun senselp/senseln mircbp/mircbn mirobp/mirobn
             mirccp/mirccn mirocp/mirocn""".split()
@@ -32,13 +33,13 @@ pair_a = nmos("xm1", "foldp", "topp", "tail", 50, 0.5, 3)
 pair_b = nmos("xm2", "foldn", "topn", "tail", 50, 0.5, 3)
 row(block, "n",
     center=[dummy, pair_a, pair_b, nmos("xms5", "outp", "reset_t", "outn", 5, 0.3), pair_b, pair_a, dummy],
-    pairs=[nmos("xm0", "tail", "ibias", "vss", 105, 0.5, 19),
+    pairs=[nmos("xm0", "tail", "vbn", "vss", 105, 0.5, 19),
            nmos("xmr1", "refp", "topp", "rtail", 2.63, 0.5),
            nmos("xm7", "outp", "boostnp", "srcp", 54, 0.5, 3),
            nmos("xm9", "srcp", "cmctl", "vss", 54, 0.5, 19),
            nmos("xmcp6", "boostnp", "vcn", "foldsp", 5.4, 0.5),
-           nmos("xmcp8", "foldsp", "ibias", "vss", 11.25, 0.5),
-           nmos("xmcp7", "foldrp", "ibias", "vss", 11.25, 0.5),
+           nmos("xmcp8", "foldsp", "vbn", "vss", 11.25, 0.5),
+           nmos("xmcp7", "foldrp", "vbn", "vss", 11.25, 0.5),
            nmos("xmcp5", "mircp", "vcn", "foldrp", 5.4, 0.5),
            nmos("xmbp4", "boostpp", "vcn", "mirobp", 5.4, 0.5),
            nmos("xmbp10", "mirobp", "mirbp", "vss", 2.7, 0.5),
@@ -48,17 +49,22 @@ row(block, "n",
            nmos("xmbp2", "foldspu", "senseup", "tailbp", 20, 0.5, 2),
            item("res", "xrsenseup", {"a": "foldp", "b": "senseup"}, w=1, l=2),
            item("res", "xrsenselp", {"a": "srcp", "b": "senselp"}, w=1, l=2),
-           nmos("xmbp0", "tailbp", "ibias", "vss", 15, 0.5, 2),
+           nmos("xmbp0", "tailbp", "vbn", "vss", 15, 0.5, 2),
            nmos("xms7", "outp", "connect_t", "fbp", 10, 0.3),
            nmos("xms1", "fbp", "reset_t", "topp", 1, 0.5),
            cap("xcfp1", "topp", "fbp", 5.16),
-           cap("xcfp2", "topp", "fbp", 5.16)],
+           cap("xcfp2", "topp", "fbp", 5.16),
+           cap("xcf1", "vbn", "vss", 14.9),
+           cap("xcf2", "vbn", "vss", 14.9),
+           cap("xcf3", "vbn", "vss", 14.9)],
     left=[item("tie", "tie", {"rail": "vss"}),
           nmos("xmb0", "ibias", "ibias", "vss", 7.5, 0.5),
-          nmos("xmb1", "vbp", "ibias", "vss", 7.5, 0.5),
-          nmos("xmb4", "vcp", "ibias", "vss", 7.5, 0.5),
+          item("chain", "xrf", {"a": "ibias", "b": "vbn"}, w=0.5, l=12, count=8),
+          nmos("xmbf", "ibias", "preset", "vbn", 2, 0.13),
+          nmos("xmb1", "vbp", "vbn", "vss", 7.5, 0.5),
+          nmos("xmb4", "vcp", "vbn", "vss", 7.5, 0.5),
           nmos("xmb6", "vcn", "vcn", "vss", 1.8, 0.3),
-          nmos("xmr0", "rtail", "ibias", "vss", 5.526, 0.5),
+          nmos("xmr0", "rtail", "vbn", "vss", 5.526, 0.5),
           nmos("xmr7", "cmbias", "vcn", "refn", 2.842, 0.5),
           nmos("xmr9", "refn", "cmbias", "vss", 2.842, 0.5)],
     right=[nmos("xmd1", "reset_b", "reset", "vss", 1, 0.13),

@@ -121,6 +121,31 @@ def rsil(block, w, l, span):
     return cell, {"a": BAR["s"], "b": BAR["d"]}
 
 
+def chain(block, w, l, count, span):
+    """Unsalicided poly resistors side by side in series, joined at alternate ends; an even count leaves both ends down."""
+    cell = block.layout.create_cell(f"rppd_{w:g}_{l:g}_{count}_{span:g}".replace(".", "p"))
+    device = block.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    pitch, lift = 1.5, 0.9
+    offset = snap((span - (count - 1) * pitch - w) / 2)
+    xs = [offset + index * pitch for index in range(count)]
+    for x in xs:
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, lift)))
+
+    # links at the far ends, then the near ends
+    for index in range(count - 1):
+        y = lift + l + 0.13 if index % 2 == 0 else lift - 0.43
+        block.box(METAL[1], xs[index] + 0.02, y, xs[index + 1] + w - 0.02, y + 0.3, cell)
+
+    # first and last segment straight down to their bars
+    for x, bar in ((xs[0], "s"), (xs[-1], "d")):
+        x += w / 2
+        block.box(METAL[1], x - 0.145, BAR[bar] - 0.145, x + 0.145, lift - 0.13, cell)
+        block.via(1, x, BAR[bar], cell)
+    for y in (BAR["s"], BAR["d"]):
+        block.box(METAL[2], 0.15, y - WIRE / 2, span - 0.15, y + WIRE / 2, cell)
+    return cell, {"a": BAR["s"], "b": BAR["d"]}
+
+
 def cmim(block, side, span, slots):
     """A MIM capacitor whose plates come down to two stacks on the channel side, at the local x of two slots."""
     cell = block.layout.create_cell(f"cmim_{side:g}_{slots[0]:g}_{slots[1]:g}".replace(".", "p").replace("-", "m"))
@@ -135,8 +160,10 @@ def cmim(block, side, span, slots):
     block.box(METAL[4], bottom - 0.25, -1.25, bottom + 0.25, -0.75, cell)
     block.via(3, bottom, -1.0, cell)
 
-    # top plate: TopMetal1 tab over an island of Metal5, clear of the bottom plate
-    block.box(METAL[6], top - 0.82, 1.1, top + 0.82, -2.38, cell)
+    # top plate: TopMetal1 tab over an island of Metal5, clear of the bottom plate; the tab reaches
+    # 0.3 um into the plate's TopMetal1, whose inset grows with the plate
+    reach = 0.6 + min(y for _, y, _, _ in block.shapes(device, METAL[6])) + 0.3
+    block.box(METAL[6], top - 0.82, max(1.1, reach), top + 0.82, -2.38, cell)
     block.box(METAL[5], top - 0.4, -1.35, top + 0.4, -2.7, cell)
     block.via(5, top, -1.75, cell)
     block.via(4, top, -2.4, cell)
@@ -195,6 +222,9 @@ def place(block, side, item, lo, mirror):
     else:
         if kind == "res":
             cell, pins = rsil(block, item["w"], item["l"], span)
+        elif kind == "chain":
+            assert item["count"] % 2 == 0, f"{item['name']} needs an even count"
+            cell, pins = chain(block, item["w"], item["l"], item["count"], span)
         else:
             cell, pins = mos(block, kind, item["w"], item["l"], item["ng"], span)
         terms = [term for term in ("s", "g", "d", "a", "b") if term in nets]
@@ -215,6 +245,8 @@ def item(kind, name, nets, **size):
         found["span"] = 1.8
     elif kind == "res":
         found["span"] = span_of(size["w"] + 0.8, 2)
+    elif kind == "chain":
+        found["span"] = span_of((size["count"] - 1) * 1.5 + size["w"] + 1.2, 2)
     else:
         pitch = size["l"] + 0.38
         found["span"] = span_of(size["ng"] * pitch + 0.3, len(nets))
@@ -239,7 +271,7 @@ def height(entry):
         return entry["side"] + 1.2
     if entry["kind"] == "tie":
         return 0.0
-    if entry["kind"] == "res":
+    if entry["kind"] in ("res", "chain"):
         return entry["l"] + 1.5
     return entry["w"] / entry["ng"] + GATE + 0.18
 
