@@ -74,6 +74,11 @@ xwfinep finep 0 cparasitic c=6f
 xwfinen finen 0 cparasitic c=6f
 xwcmctl cmctl 0 cparasitic c=4f
 
+* COMPARATOR LATCH START STATE
+* The output latch's midpoint is a DC solution. Resolving from it in the first nanoseconds stopped
+* the transient on a too small time step at tt and ss_hot once the bias source hung on vdd.
+.nodeset v(xcomparator.q)=0 v(xcomparator.qb)=1
+
 * CMFB START STATE
 * The sense capacitors carry charge from earlier conversions, which a DC operating point cannot
 * know. The operating point ties cmctl to the level at which the refreshed charge holds the common
@@ -84,12 +89,10 @@ bhold cmctl 0 i=(1-u(time))*(v(cmctl)-v(aid))
 .control
 set num_threads=1
 * four conversions, each read at the end of the 40 ns window
-* Steps of at most 0.2 ns: with the bias source on vdd, steps grown to 0.5 ns in the quiet first
-* 60 ns stopped on a too small time step at tt and ss_cold.
 alterparam vdiff = 0.0535
 reset
 save v(outp) v(outn)
-tran 0.5n 172n 0 0.2n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -98,7 +101,7 @@ destroy all
 alterparam vdiff = -0.0035
 reset
 save v(outp) v(outn)
-tran 0.5n 172n 0 0.2n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -107,7 +110,7 @@ destroy all
 alterparam vdiff = 0.068
 reset
 save v(outp) v(outn)
-tran 0.5n 172n 0 0.2n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n
@@ -116,7 +119,7 @@ destroy all
 alterparam vdiff = -0.018
 reset
 save v(outp) v(outn)
-tran 0.5n 172n 0 0.2n
+tran 0.5n 172n
 let vout = v(outp) - v(outn)
 let window_v = 0
 meas tran window_v find vout at=170n

@@ -60,7 +60,7 @@ tt (R19).
 | core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R19 | met |
 | core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | 0.74 | extracted | R19 | met |
 | amp_phase_margin | at least 60 deg | 88.99 | 92.36 | 89.75 | 88.79 | extracted | R19 | met |
-| amp_settling (0.6 V step) | at most 40 ns | 22.14 | 32.48 | 33.08 | 17.63 | extracted | R19 | met |
+| amp_settling (to a 0.6 V final from the cycle-12 state) | at most 40 ns | 22.14 | 32.48 | 33.08 | 17.63 | extracted | R19 | met |
 | cmfb_phase_margin | at least 55 deg | 85.69 | 87.2 | 86.76 | 83.69 | extracted | R19 | met |
 | amp_psrr (worst of 10 seeds) | at least 40 dB | 50.32 | 51.69 | 48.74 | 49.04 | extracted | R19 | met |
 | amp_loop_gain (DR15) | at least 40 dB | 49.45 | 53.68 | 43.05 | 41.96 | extracted | R19 | met |
