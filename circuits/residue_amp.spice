@@ -41,14 +41,12 @@ xm10 srcn cmctl vss vss sg13_lv_nmos w=54u l=0.5u ng=19 as=9.663p ad=9.663p ps=6
 * BIAS
 * diode for the 20 uA ibias, gm/ID 16 at L 0.5u, 2.67 uA/um (data/gmid/nmos_tt.csv)
 xmb0 ibias ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-* 50 kohm and 2 pF put the corner near 1.6 MHz, so supply current that the board's 1 pF couples into
-* the pin reaches the mirror gates 16 dB down at 10 MHz. rppd keeps tau within 82 to 120 ns over the
-* corners, where rhigh's spread and -2300 ppm/K would more than double it from ff_hot to ss_cold.
-* Eight segments and six plates fit the nmos row's depth.
-* The mirror gates add about 1.5 pF, so tau reaches about 200 ns at ss_cold and the first calibration
-* frame would run on a starved bias. xmbf shorts the filter while preset is high, until the first
-* clock edge after reset release; its charge moves the gates by about 0.3 mV when it opens.
-xmbf ibias preset vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The board's 1 pF from vdd couples supply current into the pin. 50 kohm against 2 pF and the mirror
+* gates' 1 to 1.6 pF put the filter's corner near 1 MHz. rppd, because rhigh's spread and -2300 ppm/K
+* would more than double tau from ff_hot to ss_cold. Eight segments and six plates fit the row depth.
+* tau reaches about 200 ns at ss_cold, so the first calibration frames would run on a starved bias.
+* xmbf shorts the filter while preset is high, until the first clock edge after reset release.
+xmbf ibias preset_t vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrf1 ibias vbn1 vss rppd w=0.5u l=12u
 xrf2 vbn1 vbn2 vss rppd w=0.5u l=12u
 xrf3 vbn2 vbn3 vss rppd w=0.5u l=12u
@@ -195,5 +193,9 @@ xmd5 connect_b connect vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xmd6 connect_b connect vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmd7 connect_t connect_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmd8 connect_t connect_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd9 preset_b preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd10 preset_b preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd11 preset_t preset_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd12 preset_t preset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends

@@ -721,3 +721,40 @@ Calibration frame racing the top-plate switches
    edge where the dummy step moves, and bit 0 too when ``D1`` is even (DR41),
    which the frame no longer does. That order is the likeliest cause, but it
    was not isolated (``frame_conversion_gain`` in ``signoff/pending``).
+
+Supply current through the bias pin
+   The board drives ``ibias`` with 20 uA from vdd, with 1 Mohm and 1 pF from
+   vdd to the pin. At 10 MHz that 1 pF injects supply current into the pin,
+   and the bias diode passed it to every mirror gate of the amplifier, so all
+   bias currents moved with the supply and each seed's mismatch turned them
+   into a differential output. The block benches hung the source on ground,
+   where the worst of ten seeds was above 48 dB (R19). With the source on vdd,
+   as in the converter harness, ``amp_psrr`` gave 33.6 dB at ff_hot and
+   36.2 dB at tt on the extracted amplifier (R24).
+
+   We put an RC low-pass between the diode and the mirror gates. On the
+   schematic with ideal parts, 40 kohm and 1 pF gave 44.3 dB worst at ff_hot,
+   40 kohm and 2 pF 45.9 dB, and 40 kohm and 100 pF 50.6 dB, where paths around the
+   filter set the floor. The built filter is 50 kohm of rppd in eight
+   segments and 2 pF of MIM in six plates. rhigh was dropped because its
+   spread and -2300 ppm/K more than double tau from ff_hot to ss_cold.
+
+   The filter alone starved the first calibration frames. The mirror gates
+   add 1 to 1.6 pF, so tau reaches about 200 ns at ss_cold, and the frames
+   start 100 ns after the supply ramp. The whole converter on the schematic
+   at ss_cold gave a word of 244 and a DC error of 3 LSB, against 279 and
+   1 LSB without the filter. An ideal bypass held until reset release gave
+   279 and 1 LSB again (R26). The amplifier now has a ``preset`` port, and
+   the NMOS switch ``xmbf`` shorts the filter while the controller holds
+   ``preset`` high, until the first clock edge after reset release. On the
+   extracted amplifier the words are 270, 265, 267 and 271 as before, every
+   DC input converts within 1 LSB at every corner (R27), and ``amp_psrr``
+   gives 47.8 dB worst of 40 seeds (R28).
+
+   Two benches lost their numerics once the source hung on vdd.
+   ``amp_range`` stopped on a too small time step at tt and ss_hot while the
+   comparator's output latch resolved from its DC midpoint, and now starts the
+   latch resolved with a ``.nodeset`` (R29). Steps of at most 0.2 ns mended tt
+   but not ss_hot. ``amp_psrr`` lost its operating point for up to three seeds
+   at ss_cold with a 1 Tohm shunt on every node and for one at ff_hot with
+   100 Gohm, and finds it with 10 Gohm (R28).

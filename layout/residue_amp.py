@@ -16,7 +16,7 @@ SWAP.update({value: key for key, value in SWAP.items()})
 # neighbours that run the whole width. Nets of one
 # half share a track with their mirror image.
 TRACKS = """topp vss topn vbn ibias tail rtail refn cmctl srcp/srcn tailcp/tailcn foldrp/foldrn foldsp/foldsn
-            mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t reset connect reset_b connect_b preset cmbias
+            mircp/mircn boostnp/boostnn fbp/fbn reset_t connect_t preset_t reset connect preset reset_b connect_b preset_b cmbias
             vcp outp vdd outn vcn foldp vbp foldn refp foldrpu/foldrnu foldspu/foldsnu mirbp/mirbn
             tailbp/tailbn boostpp/boostpn senseup/senseun senselp/senseln mircbp/mircbn mirobp/mirobn
             mirccp/mirccn mirocp/mirocn""".split()
@@ -60,7 +60,7 @@ row(block, "n",
     left=[item("tie", "tie", {"rail": "vss"}),
           nmos("xmb0", "ibias", "ibias", "vss", 7.5, 0.5),
           item("chain", "xrf", {"a": "ibias", "b": "vbn"}, w=0.5, l=12, count=8),
-          nmos("xmbf", "ibias", "preset", "vbn", 2, 0.13),
+          nmos("xmbf", "ibias", "preset_t", "vbn", 2, 0.13),
           nmos("xmb1", "vbp", "vbn", "vss", 7.5, 0.5),
           nmos("xmb4", "vcp", "vbn", "vss", 7.5, 0.5),
           nmos("xmb6", "vcn", "vcn", "vss", 1.8, 0.3),
@@ -71,6 +71,8 @@ row(block, "n",
            nmos("xmd3", "reset_t", "reset_b", "vss", 2, 0.13),
            nmos("xmd5", "connect_b", "connect", "vss", 1, 0.13),
            nmos("xmd7", "connect_t", "connect_b", "vss", 2, 0.13),
+           nmos("xmd9", "preset_b", "preset", "vss", 1, 0.13),
+           nmos("xmd11", "preset_t", "preset_b", "vss", 1, 0.13),
            item("tie", "tie", {"rail": "vss"})])
 
 # PMOS ROW
@@ -103,6 +105,8 @@ row(block, "p",
            pmos("xmd4", "reset_t", "reset_b", "vdd", 4, 0.13),
            pmos("xmd6", "connect_b", "connect", "vdd", 2, 0.13),
            pmos("xmd8", "connect_t", "connect_b", "vdd", 4, 0.13),
+           pmos("xmd10", "preset_b", "preset", "vdd", 2, 0.13),
+           pmos("xmd12", "preset_t", "preset_b", "vdd", 2, 0.13),
            item("tie", "tie", {"rail": "vdd"})])
 
 channel(block, TRACKS, PORTS)
