@@ -50,7 +50,9 @@ cycle 5. Both SARs keep the bit under trial when ``decision`` is high.
 ``preset`` is high while ``rst_n`` is low and falls at the first clock edge after
 reset release. The CMFB starts from its balance point at that edge, so every
 amplification after reset, with or without a preloaded word, starts with the
-common mode near ``vocm``. ``valid`` stays low through reset, the calibration
+common mode near ``vocm``. The same line shorts the residue amplifier's bias
+filter, so the mirror gates follow the bias pin through the supply ramp and the
+first calibration frame runs on a settled bias. ``valid`` stays low through reset, the calibration
 frames and the divider.
 
 The first conversion after reset or calibration has no pending sample, so

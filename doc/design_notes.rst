@@ -746,10 +746,11 @@ Supply current through the bias pin
    1 LSB without the filter. An ideal bypass held until reset release gave
    279 and 1 LSB again (R26). The amplifier now has a ``preset`` port, and
    the NMOS switch ``xmbf`` shorts the filter while the controller holds
-   ``preset`` high, until the first clock edge after reset release. On the
-   extracted amplifier the words are 270, 265, 267 and 271 as before, every
-   DC input converts within 1 LSB at every corner (R27), and ``amp_psrr``
-   gives 47.8 dB worst of 40 seeds (R28).
+   ``preset`` high, until the first clock edge after reset release. With two
+   inverters of the amplifier's own on that line, the extracted amplifier
+   gives words of 270, 263, 267 and 271, every DC input converts within
+   1 LSB at every corner (R27), and ``amp_psrr`` gives 45.5 dB worst of 40
+   seeds, at ff_hot (R28).
 
    Two benches lost their numerics once the source hung on vdd.
    ``amp_range`` stopped on a too small time step at tt and ss_hot while the

@@ -349,3 +349,64 @@ release of reset ample even for a slow chain, and the added power negligible
      - serious
      - Code moved one edge later under reset, which ends an edge after.
      - Testbench order check, ``calibrate_dc`` large residues.
+   * - DR34
+     - Benches hung the bias source on ground; on vdd its 1 pF reached
+       every mirror gate, 33.6 dB PSRR at ff_hot.
+     - serious
+     - RC filter before the mirrors.
+     - ``amp_psrr`` with the source on vdd.
+
+Review of the bias filter
+-------------------------
+
+The RC filter between the amplifier's bias diode and its mirror gates was
+reviewed against the specification and the plan before it was built, and the
+bypass switch that the first finding called for was reviewed again on its own.
+Both reviews simulated the amplifier alone with stand-in loads, never the
+whole converter. They found the resistor's thermal noise at the mirror gates
+lower than before the change, the kickback into the filtered node equal in
+frames of both signs, the switch's leakage negligible at ff_hot, and
+``preset`` driven by ``rst_n`` alone, so it cannot close during conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR35
+     - With rhigh and MIM at ss_cold the mirror gates' own capacitance brings
+       tau to about 210 ns. Frame 1 of the power-up calibration runs 38 %
+       short of tail current, and a stand-in estimate of the gain word comes
+       out 12.6 % low.
+     - serious
+     - An NMOS switch across the filter, closed while ``preset`` is high.
+     - ``calibrate_dc`` at every corner in CI (the word at ss_cold on the
+       schematic was 244 with the filter alone and 279 with an ideal bypass,
+       R26).
+   * - DR36
+     - The figures that chose the filter came from ideal parts. With rhigh
+       and MIM at best-case passives the supply reaches the gates 2.5 dB
+       more at ff_hot.
+     - minor
+     - rppd in place of rhigh, and the rows judged with kit parts.
+     - ``amp_psrr`` on the extracted amplifier at every corner in CI.
+   * - DR37
+     - The switch's gate hung on the ``preset`` port itself, so in the
+       converter bench the bridge output drove it at a fixed level through
+       the supply ramp, where a kit driver only conducts above about 0.9 V
+       at ss_cold.
+     - minor
+     - Two inverters inside the amplifier, as for ``reset`` and ``connect``.
+     - ``calibrate_dc`` at every corner in CI.
+   * - DR38
+     - The switch holds the pin's momentary ripple on the gates when it
+       opens: up to 4 % of bias error in frame 0 under 30 mV of 37 MHz
+       ripple, below 0.6 % by the second frame.
+     - minor
+     - None. The spread between settled conversions is 0.4 to 0.5 %, against
+       2.2 to 3.3 % before the change.
+     - ``supply_ripple`` at every corner in CI, at one release phase.

@@ -80,16 +80,16 @@ track switches are open.
 Comparator, amplifier and CMFB
 ------------------------------
 
-============ =====================================================================
+============ ==========================================================================================
 Line         Meaning when high
-============ =====================================================================
+============ ==========================================================================================
 ``enable``   the comparator evaluates while the clock is low
 ``select``   coarse pair (``coarsep``, ``coarsen``) switched onto the latch; low: fine pair
 ``reset``    amplifier in reset: ``Cf`` discharged, outputs held at common mode
 ``connect``  amplifier inputs on the top plates and ``Cf`` in the loop
 ``refresh``  CMFB refresh capacitors on ``vocm`` and ``cmbias``
-``preset``   CMFB held at its balance point, during reset only
-============ =====================================================================
+``preset``   CMFB held at its balance point and the amplifier's bias filter bypassed, during reset only
+============ ==========================================================================================
 
 Normal conversion (20 cycles)
 -----------------------------

@@ -62,7 +62,7 @@ tt (R19).
 | amp_phase_margin | at least 60 deg | 88.99 | 92.36 | 89.75 | 88.79 | extracted | R19 | met |
 | amp_settling (to a 0.6 V final from the cycle-12 state) | at most 40 ns | 22.14 | 32.48 | 33.08 | 17.63 | extracted | R19 | met |
 | cmfb_phase_margin | at least 55 deg | 85.69 | 87.2 | 86.76 | 83.69 | extracted | R19 | met |
-| amp_psrr (worst of 10 seeds) | at least 40 dB | 50.32 | 51.69 | 48.74 | 49.04 | extracted | R19 | met |
+| amp_psrr (worst of 10 seeds; bias source 20 uA with 1 Mohm and 1 pF to vdd) | at least 40 dB | 50.32 | 51.69 | 48.74 | 49.04 | extracted | R19 | met |
 | amp_loop_gain (DR15) | at least 40 dB | 49.45 | 53.68 | 43.05 | 41.96 | extracted | R19 | met |
 | amp_booster_margin (DR15) | at least 60 deg | 65.93 | 65.31 | 68.84 | 65.05 | extracted | R19 | met |
 | amp_gain_droop (DR3) | at most 2 % | 0.117 | 0.036 | 0.384 | 0.452 | extracted | R19 | met |
