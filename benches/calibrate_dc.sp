@@ -34,7 +34,9 @@ rinn inn_source vinn 50
 .control
 set num_threads=1
 save vdd vrefp vrefn vcm vocm ibias i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vocm_source)
-tran 0.5n 3250n
+* Steps of at most 0.4 ns: with the amplifier's bias filter, 0.5 ns steps stopped on a too small
+* time step at 461 ns at ss_cold, at no cost in CPU time.
+tran 0.5n 3250n 0 0.4n
 
 * ANALOG POWER WHILE CONVERTING
 let p_core = v(vdd)*(-i(vsupply)) + v(vrefp)*(-i(vrefp_source)) + v(vrefn)*(-i(vrefn_source))

@@ -18,7 +18,9 @@ rinn inn_source vinn 50
 .control
 set num_threads=1
 save vdd
-tran 0.5n 2370n
+* Steps of at most 0.4 ns: with the amplifier's bias filter, 0.5 ns steps stopped on a too small
+* time step at 782 ns at ss_cold.
+tran 0.5n 2370n 0 0.4n
 wrdata supply.txt v(vdd)
 eprvcd rst_n cal_done valid sample_top over_range word_error
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9

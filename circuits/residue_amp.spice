@@ -45,8 +45,10 @@ xmb0 ibias ibias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15
 * gates' 1 to 1.6 pF put the filter's corner near 1 MHz. rppd, because rhigh's spread and -2300 ppm/K
 * would more than double tau from ff_hot to ss_cold. Eight segments and six plates fit the row depth.
 * tau reaches about 200 ns at ss_cold, so the first calibration frames would run on a starved bias.
-* xmbf shorts the filter while preset is high, until the first clock edge after reset release.
-xmbf ibias preset_t vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* xmbf shorts the filter while preset is high, until the first clock edge after reset release. It
+* conducts only once vdd clears the pin by a threshold, near 0.95 V at ss_cold; 8 um catches the
+* gates up before the CMFB's preset ends, where 2 um left a common-mode bump across reset release.
+xmbf ibias preset_t vbn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrf1 ibias vbn1 vss rppd w=0.5u l=12u
 xrf2 vbn1 vbn2 vss rppd w=0.5u l=12u
 xrf3 vbn2 vbn3 vss rppd w=0.5u l=12u

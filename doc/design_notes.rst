@@ -746,16 +746,30 @@ Supply current through the bias pin
    1 LSB without the filter. An ideal bypass held until reset release gave
    279 and 1 LSB again (R26). The amplifier now has a ``preset`` port, and
    the NMOS switch ``xmbf`` shorts the filter while the controller holds
-   ``preset`` high, until the first clock edge after reset release. With two
-   inverters of the amplifier's own on that line, the extracted amplifier
-   gives words of 270, 263, 267 and 271, every DC input converts within
-   1 LSB at every corner (R27), and ``amp_psrr`` gives 45.5 dB worst of 40
-   seeds, at ff_hot (R28).
+   ``preset`` high, until the first clock edge after reset release. The line
+   reaches the switch through two inverters of the amplifier's own. With a
+   2 um switch ``amp_psrr`` gave 45.5 dB worst of 40 seeds, at ff_hot, on the
+   extracted amplifier (R28).
 
-   Two benches lost their numerics once the source hung on vdd.
+   The switch conducts only once vdd clears the pin by a threshold, near
+   0.95 V at ss_cold, late in the 200 ns ramp. At 2 um wide it brought the
+   mirror gates within 1 mV of the pin only at 235 ns, and the amplifier's
+   output common mode then jumped by about 120 mV near 270 ns, across the
+   CMFB's release at 300 ns. ``cmfb_startup`` read 76.6 and 77.4 mV at ss_cold
+   against 20 mV. With an ideal bypass from time zero it read -11.7 mV at the
+   same instant, and with the switch 8 um wide the bump ends before the
+   release and the rows hold at every corner (R30). The extracted amplifier with the
+   8 um switch gives words of 270, 263, 267 and 271, and every DC input
+   converts within 1 LSB at every corner (R27).
+
+   Four benches lost their numerics on the way.
    ``amp_range`` stopped on a too small time step at tt and ss_hot while the
    comparator's output latch resolved from its DC midpoint, and now starts the
    latch resolved with a ``.nodeset`` (R29). Steps of at most 0.2 ns mended tt
    but not ss_hot. ``amp_psrr`` lost its operating point for up to three seeds
    at ss_cold with a 1 Tohm shunt on every node and for one at ff_hot with
-   100 Gohm, and finds it with 10 Gohm (R28).
+   100 Gohm, and finds it with 10 Gohm (R28). With the 8 um switch, ``calibrate_dc``
+   and ``supply_ripple`` stopped on a too small time step at 461 and 782 ns
+   at ss_cold. Switches of 6 and 10 um moved the stop in ``supply_ripple`` to
+   194 ns and left it at 782 ns, while steps of at most 0.4 ns let both
+   decks finish, with the word of 263 and a spread of 0 LSB (R31).

@@ -384,9 +384,9 @@ frames of both signs, the switch's leakage negligible at ff_hot, and
        out 12.6 % low.
      - serious
      - An NMOS switch across the filter, closed while ``preset`` is high.
-     - ``calibrate_dc`` at every corner in CI (the word at ss_cold on the
-       schematic was 244 with the filter alone and 279 with an ideal bypass,
-       R26).
+     - ``calibrate_dc`` and ``cmfb_startup`` at every corner in CI (the word
+       at ss_cold on the schematic was 244 with the filter alone and 279
+       with an ideal bypass, R26).
    * - DR36
      - The figures that chose the filter came from ideal parts. With rhigh
        and MIM at best-case passives the supply reaches the gates 2.5 dB

@@ -134,6 +134,12 @@ to 44.66 dB at tt. `signoff/pending` lists every open item with its reason.
 | R23 | the same on the repaired frame: W = 270, dc_error 1 LSB | 4976664 |
 | R24 | `signoff sim` of `amp_psrr` at ff_hot and tt, 10 seeds, with the bias source on vdd: 33.6 and 36.2 dB | b3bdfb3 |
 | R25 | a copy of `calibrate_dc` at tt with the amplifier output saved and inputs at codes 511 and 512, outside CI | 4976664 |
+| R26 | `signoff sim --schematic` of `calibrate_dc` at ss_cold, outside CI: without the bias filter W = 279 and 1 LSB, with the filter alone 244 and 3 LSB, with the filter and an ideal bypass until reset release 279 and 1 LSB | 64639ed and its working tree |
+| R27 | `make ripple-words` on the amplifier with the bias filter and its 8 um bypass switch (270, 263, 267, 271) | see the commit of `benches/ripple_words.inc` |
+| R28 | `signoff sim` of `amp_psrr` at every corner, 10 seeds, extracted, with the 2 um bypass switch: 45.5 dB worst | 453f485 |
+| R29 | `signoff sim` of `amp_step`, `amp_stability`, `amp_boosters`, `cmfb_stability`, `cmfb_startup` and `amp_range` at every corner, extracted | 453f485 |
+| R30 | `cmfb_startup` at ss_cold: 76.6 and 77.4 mV with the 2 um switch (R29), -11.7 mV at the calibration read-out with an ideal bypass from time zero (a copy, outside CI), and at every corner with the 8 um switch, 12.8 mV at most | 453f485 and its working tree |
+| R31 | `calibrate_dc` and `supply_ripple` at ss_cold with the 8 um switch: too small time steps with 0.5 ns steps (6 and 10 um switches on copies too), both finish with steps of at most 0.4 ns | working tree of the commit of R27 |
 
 ## CPU time
 
