@@ -3,8 +3,9 @@ Residue amplifier differential loop gain
 .param vac=1 iac=0 aid_ohms=1meg swing=0
 
 * Nodes that only hold charge (fine top plates, coarse rails while sampling) leak too little at
-* ss_cold to pin the operating point; a 1 Tohm shunt on every node does it.
-.options rshunt=1e12
+* ss_cold to pin the operating point; a 10 Gohm shunt on every node does it. With the bias source
+* on vdd and the bias filter, 1 Tohm lost the operating point of the schematic at ss_cold.
+.options rshunt=1e10
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}

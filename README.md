@@ -8,7 +8,10 @@ half-step seventh decision converts it. The two stages overlap by one bit, so a
 coarse decision error of up to 12.5 mV is corrected in the output code, and the
 real inter-stage gain is measured at power-up and corrected digitally. The
 differential full scale is 1.6 V peak-to-peak. The supply and both references
-carry on-chip decoupling (`decap`), damped against their bond wires.
+carry on-chip decoupling (`decap`), damped against their bond wires. The
+residue amplifier's 20 uA bias passes an RC filter on chip, 50 kohm and 2 pF,
+which the controller's `preset` line bypasses while it holds the converter in
+reset.
 
 ```
  vinp, vinn ─►┌────────────┐ topp, topn ┌─────────────┐ outp, outn ┌───────────┐
@@ -30,11 +33,8 @@ carry on-chip decoupling (`decap`), damped against their bond wires.
 
 ## Results
 
-The figures below come from the CI run R19, a whole `.ci/run` on a clean clone
-of 0011a12 with an empty HOME, except the rows of `calibrate_dc`, which come
-from R21 on the repaired calibration frame (`doc/design_notes.rst`,
-"Calibration frame racing the top-plate switches"). The `supply_ripple` and
-`convert_sine` rows of R19 were made with the earlier frame and its words. The residue amplifier and the CMFB are drawn
+The figures below come from the CI run R32, a whole `.ci/run` on a clean clone
+of d270f41 with an empty HOME, on the amplifier with its bias filter. The residue amplifier and the CMFB are drawn
 (`layout/`), DRC clean and LVS matched, and every bench of
 `signoff/timber_twostep.toml` simulates their extracted netlists (capacitance
 only), so a figure of a bench that contains them is marked extracted. The other
@@ -50,31 +50,31 @@ tt (R19).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
 |---|---|---|---|---|---|---|---|---|
-| calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R21 | met |
-| dc_accuracy (eight inputs) | at most 2 LSB | 1 | 1 | 1 | 1 | extracted | R21 | met |
-| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R21 | met |
-| analog_power | at most 2.1 mW at tt | 1.617 |  |  |  | extracted | R21 | met |
-| ref_spread (DR26) | at most 0.1 mV | 0.0033 | 0.0027 | 0.0046 | 0.0044 | extracted | R21 | met |
-| convert_typical | at most 2 LSB at tt | 1.04 |  |  |  | extracted | R19 | met |
-| ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R19 | met |
-| core_ripple (DR21) | at least 29.7 mV | 29.96 | 29.97 | 29.95 | 29.95 | extracted | R19 | met |
-| core_ripple_edge (DR21) | at most 1.1 ns | 0.74 | 0.73 | 0.75 | 0.74 | extracted | R19 | met |
-| amp_phase_margin | at least 60 deg | 88.99 | 92.36 | 89.75 | 88.79 | extracted | R19 | met |
-| amp_settling (to a 0.6 V final from the cycle-12 state) | at most 40 ns | 22.14 | 32.48 | 33.08 | 17.63 | extracted | R19 | met |
-| cmfb_phase_margin | at least 55 deg | 85.69 | 87.2 | 86.76 | 83.69 | extracted | R19 | met |
-| amp_psrr (worst of 10 seeds; bias source 20 uA with 1 Mohm and 1 pF to vdd) | at least 40 dB | 50.32 | 51.69 | 48.74 | 49.04 | extracted | R19 | met |
-| amp_loop_gain (DR15) | at least 40 dB | 49.45 | 53.68 | 43.05 | 41.96 | extracted | R19 | met |
-| amp_booster_margin (DR15) | at least 60 deg | 65.93 | 65.31 | 68.84 | 65.05 | extracted | R19 | met |
-| amp_gain_droop (DR3) | at most 2 % | 0.117 | 0.036 | 0.384 | 0.452 | extracted | R19 | met |
-| amp_psrr_37mhz (DR4, worst of 10 seeds, judged at tt) | at least 46 dB | 44.66 | 45.94 | 43.40 | 42.76 | extracted | R19 | missed, pending |
-| cmfb_first_preload (DR16) | at most 20 mV | 7.647 | 10.16 | 12.55 | 6.426 | extracted | R19 | met |
-| cmfb_first_calibration (DR16) | at most 20 mV | 7.661 | 10.15 | 12.51 | 6.418 | extracted | R19 | met |
-| cmfb_settled (DR16) | at most 5 mV | 3.062 | 2.692 | 4.453 | 0.906 | extracted | R19 | met |
-| tg_ron_spread (DR2) | at most 100 ohm | 23.09 | 96.73 | 52.13 | 11.98 | schematic | R19 | met |
-| comparator_decision | at most 5 ns | 1.368 | 1.986 | 2.203 | 1.114 | schematic | R19 | met |
-| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0.18 | 0.00 | 0.00 | 0.00 | schematic | R19 | met |
-| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.218 | | | | schematic comparator, extracted amplifier and CMFB load | R19 | met |
-| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.781 | | | | schematic comparator, extracted amplifier and CMFB load | R19 | missed, pending |
+| calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R32 | met |
+| dc_accuracy (eight inputs) | at most 2 LSB | 1 | 1 | 1 | 1 | extracted | R32 | met |
+| coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R32 | met |
+| analog_power | at most 2.1 mW at tt | 1.618 |  |  |  | extracted | R32 | met |
+| ref_spread (DR26) | at most 0.1 mV | 0.0040 | 0.0024 | 0.0046 | 0.0045 | extracted | R32 | met |
+| convert_typical | at most 2 LSB at tt | 0.997 |  |  |  | extracted | R32 | met |
+| ripple_spread | at most 2 LSB | 0 | 0 | 0 | 0 | extracted | R32 | met |
+| core_ripple (DR21) | at least 29.7 mV | 30.01 | 30.02 | 29.99 | 30.00 | extracted | R32 | met |
+| core_ripple_edge (DR21) | at most 1.1 ns | 0.73 | 0.72 | 0.74 | 0.75 | extracted | R32 | met |
+| amp_phase_margin | at least 60 deg | 89.00 | 92.47 | 89.79 | 88.76 | extracted | R32 | met |
+| amp_settling (to a 0.6 V final from the cycle-12 state) | at most 40 ns | 26.34 | 33.40 | 38.80 | 7.97 | extracted | R32 | met |
+| cmfb_phase_margin | at least 55 deg | 85.59 | 87.07 | 86.61 | 83.73 | extracted | R32 | met |
+| amp_psrr (worst of 10 seeds; bias source 20 uA with 1 Mohm and 1 pF to vdd) | at least 40 dB | 46.42 | 47.95 | 45.94 | 45.03 | extracted | R32 | met |
+| amp_loop_gain (DR15) | at least 40 dB | 49.29 | 53.74 | 42.51 | 41.50 | extracted | R32 | met |
+| amp_booster_margin (DR15) | at least 60 deg | 65.51 | 65.04 | 68.33 | 64.78 | extracted | R32 | met |
+| amp_gain_droop (DR3) | at most 2 % | 0.081 | 0.066 | 0.302 | 0.453 | extracted | R32 | met |
+| amp_psrr_37mhz (DR4, worst of 10 seeds, judged at tt; same bias source) | at least 46 dB | 42.49 | 43.77 | 41.26 | 41.33 | extracted | R32 | missed, pending |
+| cmfb_first_preload (DR16) | at most 20 mV | 9.705 | 8.862 | 11.82 | 10.12 | extracted | R32 | met |
+| cmfb_first_calibration (DR16) | at most 20 mV | 11.34 | 8.053 | 12.81 | 12.80 | extracted | R32 | met |
+| cmfb_settled (DR16) | at most 5 mV | 3.076 | 2.634 | 4.265 | 1.382 | extracted | R32 | met |
+| tg_ron_spread (DR2) | at most 100 ohm | 23.09 | 96.73 | 52.13 | 11.98 | schematic | R32 | met |
+| comparator_decision | at most 5 ns | 1.368 | 1.986 | 2.203 | 1.114 | schematic | R32 | met |
+| comparator_isolation (DR14, 3 seeds) | at most 0.5 mV | 0.18 | 0.00 | 0.00 | 0.00 | schematic | R32 | met |
+| comparator_offset_sigma (DR5, 20 seeds) | at most 1.4 mV | 1.056 | | | | schematic comparator, extracted amplifier and CMFB load | R32 | met |
+| comparator_offset_input_sigma (DR17, 20 seeds) | at most 1.45 mV | 1.550 | | | | schematic comparator, extracted amplifier and CMFB load | R32 | missed, pending |
 
 The model rows (`model_sndr`, `model_agreement`) and the logic rows
 (`logic_bench`, `logic_reset`, slack and routing) have no bench yet and are
@@ -84,20 +84,21 @@ The drawn blocks (R19):
 
 | Cell | DRC | LVS | Area | Extracted wiring |
 |---|---|---|---|---|
-| residue_amp | 0 errors | match (99 devices) | 27,473 um2 (357.3 um by 76.9 um) | 1462 fF |
+| residue_amp | 0 errors | match (118 devices, 12 ports) | 39,524 um2 (493.5 um by 80.1 um) | 1670 fF |
 | cmfb | 0 errors | match (41 devices) | 6,996 um2 (148.5 um by 47.1 um) | 306 fF |
 
-The residue amplifier extracts to 297 transistors. The
+The
 planted faults `mim_bottom_via` (the Via4 under the feedback capacitors'
 bottom plates left out, caught by LVS) and `comparator_select_phase` (a fine
 select switch driven from the wrong phase, caught by `comparator_isolation`)
-are run by `signoff run` on a copy. R19 caught both. `signoff/residue_amp.toml` and
+are run by `signoff run` on a copy. R32 caught both. `signoff/residue_amp.toml` and
 `signoff/cmfb.toml` cannot judge their own rows, because their benches load
 the block with the undrawn DACs and comparator; both rows are met on the
 extracted blocks in `signoff/timber_twostep.toml` above.
 
-The gain words that calibration measures are 270 (tt), 265 (ss_cold), 267
-(ss_hot) and 271 (ff_hot) in eighth fine steps (R21, `calibrate_dc`), and 270
+The gain words that calibration measures are 270 (tt), 263 (ss_cold), 267
+(ss_hot) and 271 (ff_hot) in eighth fine steps (R27 and R32, `calibrate_dc`).
+On the amplifier before its bias filter the ss_cold word was 265 (R21), and 270
 at ff, 1.08 V, 85 C with best-case passives, where the eight DC inputs convert
 within 1 LSB as well (R23, outside CI). The tt word is the controller's reset
 value, and `supply_ripple` preloads each corner's word from
@@ -135,13 +136,22 @@ to 44.66 dB at tt. `signoff/pending` lists every open item with its reason.
 | R24 | `signoff sim` of `amp_psrr` at ff_hot and tt, 10 seeds, with the bias source on vdd: 33.6 and 36.2 dB | b3bdfb3 |
 | R25 | a copy of `calibrate_dc` at tt with the amplifier output saved and inputs at codes 511 and 512, outside CI | 4976664 |
 | R26 | `signoff sim --schematic` of `calibrate_dc` at ss_cold, outside CI: without the bias filter W = 279 and 1 LSB, with the filter alone 244 and 3 LSB, with the filter and an ideal bypass until reset release 279 and 1 LSB | 64639ed and its working tree |
-| R27 | `make ripple-words` on the amplifier with the bias filter and its 8 um bypass switch (270, 263, 267, 271) | see the commit of `benches/ripple_words.inc` |
+| R27 | `make ripple-words` on the amplifier with the bias filter and its 8 um bypass switch (270, 263, 267, 271) | d270f41 |
 | R28 | `signoff sim` of `amp_psrr` at every corner, 10 seeds, extracted, with the 2 um bypass switch: 45.5 dB worst | 453f485 |
 | R29 | `signoff sim` of `amp_step`, `amp_stability`, `amp_boosters`, `cmfb_stability`, `cmfb_startup` and `amp_range` at every corner, extracted | 453f485 |
 | R30 | `cmfb_startup` at ss_cold: 76.6 and 77.4 mV with the 2 um switch (R29), -11.7 mV at the calibration read-out with an ideal bypass from time zero (a copy, outside CI), and at every corner with the 8 um switch, 12.8 mV at most | 453f485 and its working tree |
-| R31 | `calibrate_dc` and `supply_ripple` at ss_cold with the 8 um switch: too small time steps with 0.5 ns steps (6 and 10 um switches on copies too), both finish with steps of at most 0.4 ns | working tree of the commit of R27 |
+| R31 | `calibrate_dc` and `supply_ripple` at ss_cold with the 8 um switch: too small time steps with 0.5 ns steps (6 and 10 um switches on copies too), both finish with steps of at most 0.4 ns | d270f41 |
+| R32 | `.ci/run` on a clean clone of d270f41, 8 cores, empty HOME: SIGNOFF OPEN on timber_twostep and cmfb, SIGNOFF FAIL on residue_amp (its schematic `amp_stability` lost the operating point at ss_cold), 41.1 minutes and 291.2 CPU minutes in the sign-off | d270f41 |
 
 ## CPU time
+
+The whole `.ci/run` of R32 (a clean clone of d270f41, 8 cores, empty HOME)
+took 41.1 minutes, 291.2 CPU minutes of them in `signoff run` (39.2 minutes).
+That is past the 150 CPU minutes that CI aims at and past the hard bound of
+200 (`ci_cpu_time` in `signoff/pending`). The per-run times of R32 are not
+broken down yet; since R19 `calibrate_dc` runs 3.25 us instead of 2.45 us, and
+the CI run on 64639ed, before the bias filter, already took 249.6 CPU minutes.
+The figures below are those of R19.
 
 The whole `.ci/run` of R19 (a clean clone of 0011a12, 8 cores, empty HOME)
 passed with SIGNOFF OPEN on all three configurations in 19.3 minutes and
