@@ -51,6 +51,7 @@ tt (R19).
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run | State |
 |---|---|---|---|---|---|---|---|---|
 | calibration_conversions | at most 8 conversions | 6.876 | 6.876 | 6.876 | 6.876 | extracted | R32 | met |
+| R33 | `signoff run signoff/residue_amp.toml` with the 10 Gohm shunt in `amp_stability`: SIGNOFF OPEN, the schematic's operating point found at every corner | 2eed6b0 |
 | dc_accuracy (eight inputs) | at most 2 LSB | 1 | 1 | 1 | 1 | extracted | R32 | met |
 | coarse_misses (DR14) | none | 0 | 0 | 0 | 0 | extracted | R32 | met |
 | analog_power | at most 2.1 mW at tt | 1.618 |  |  |  | extracted | R32 | met |
