@@ -22,6 +22,7 @@ TRACK = 0.8  # track pitch in the channel
 BAR = {"s": -0.65, "d": -1.35}  # source and drain bars under the device
 GATE = 0.48  # gate bar centre above the channel end
 EDGE = 2.8  # from the channel end of a row to its outermost pin metal
+CHAIN = 1.5  # segment pitch of a resistor chain
 
 
 class Block:
@@ -125,9 +126,9 @@ def chain(block, w, l, count, span):
     """Unsalicided poly resistors side by side in series, joined at alternate ends; an even count leaves both ends down."""
     cell = block.layout.create_cell(f"rppd_{w:g}_{l:g}_{count}_{span:g}".replace(".", "p"))
     device = block.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    pitch, lift = 1.5, 0.9
-    offset = snap((span - (count - 1) * pitch - w) / 2)
-    xs = [offset + index * pitch for index in range(count)]
+    lift = 0.9
+    offset = snap((span - (count - 1) * CHAIN - w) / 2)
+    xs = [offset + index * CHAIN for index in range(count)]
     for x in xs:
         cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, lift)))
 
@@ -246,7 +247,7 @@ def item(kind, name, nets, **size):
     elif kind == "res":
         found["span"] = span_of(size["w"] + 0.8, 2)
     elif kind == "chain":
-        found["span"] = span_of((size["count"] - 1) * 1.5 + size["w"] + 1.2, 2)
+        found["span"] = span_of((size["count"] - 1) * CHAIN + size["w"] + 1.2, 2)
     else:
         pitch = size["l"] + 0.38
         found["span"] = span_of(size["ng"] * pitch + 0.3, len(nets))
